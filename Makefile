@@ -1,0 +1,53 @@
+# pam4_th build and checks
+SHELL := /bin/bash
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS := th_bias th_inbuf th_clkdrv th_core th_dac th_comp
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+COSIM := build/cosim/th_cal_cosim.vvp
+CONFIG := signoff/pam4_th.toml
+
+.PHONY: all build netlist cosim channel test test-measure test-logic signoff pending clean
+all: build channel
+
+build: netlist cosim
+
+netlist: $(NETLISTS)
+
+# CELL NETLISTS
+# xschem keeps its settings under HOME, which may be empty in CI.
+build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $<
+	@grep -q '^\.subckt $*' $@
+
+# LOGIC FOR D_COSIM
+cosim: $(COSIM)
+
+$(COSIM): rtl/th_cal.sv spice/th_cal_cosim.sv
+	@mkdir -p build/cosim
+	iverilog -g2012 -o $@ $^
+
+# CHANNEL AT THE TYPICAL CORNER
+channel: build
+	signoff sim $(CONFIG) channel --corner tt
+
+# TESTS
+test: build test-measure test-logic pending signoff
+
+test-measure:
+	tclsh tests/test_pam4_levels.tcl
+
+test-logic:
+	sh tb/run.sh
+
+signoff: build
+	signoff run $(CONFIG)
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+clean:
+	rm -rf build
