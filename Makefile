@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 COSIM := build/cosim/th_cal_cosim.vvp
 CONFIG := signoff/pam4_th.toml
 
-.PHONY: all build netlist cosim channel test test-measure test-logic signoff pending clean
+.PHONY: all build netlist cosim channel test test-measure test-logic signoff pending runs plots clean
 all: build channel
 
 build: netlist cosim
@@ -21,6 +21,8 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $<
 	@grep -q '^\.subckt $*' $@
+
+build/xschem/th_bias.spice: xschem/th_bias_core.sch
 
 # LOGIC FOR D_COSIM
 cosim: $(COSIM)
@@ -48,6 +50,23 @@ signoff: build
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
+
+# RUNS OUTSIDE THE ROWS
+# Longer or special runs; their results are recorded in docs/review.md.
+RUNS := runs/runs.toml
+runs: build
+	@mkdir -p build/runs
+	signoff sim $(RUNS) headroom --corner ss_cold | tee build/runs/headroom.log
+	signoff sim $(RUNS) headroom --corner ff_hot_low | tee -a build/runs/headroom.log
+	signoff sim $(RUNS) supply_step --corner tt | tee build/runs/supply_step.log
+	signoff sim $(RUNS) powerup --corner tt | tee build/runs/powerup.log
+	signoff sim $(CONFIG) inbuf_dc --corner ss_cold | tee build/runs/inbuf_dc.log
+
+# DATASHEET PLOTS
+# From the channel runs of the last sign-off run; gnuplot comes from Debian (gnuplot-nox).
+plots:
+	@command -v gnuplot >/dev/null || { echo "plots need gnuplot (apt-get install gnuplot-nox)"; exit 1; }
+	gnuplot docs/plots/held_levels.gp
 
 clean:
 	rm -rf build

@@ -1,6 +1,6 @@
 track-mode ac of the signal path, 100 ohm line to the hold nodes
 * The clock is held high through the clock driver, so the switches track. A differential
-* DC current at the pins sets the top PAM4 level (+200 mV across the pins) without touching
+* DC current at the pins sets about the top PAM4 level (+200 mV across the pins) without touching
 * the common mode that the buffer sets for itself.
 
 .param idc_top = 2m

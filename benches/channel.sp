@@ -54,20 +54,33 @@ cadcn outn 0 500f
 
 .control
 set num_threads=1
+
+* FIXED MISMATCH
+* One follower's threshold moved by 28 mV and one comparator input by 5 mV. The trim must then
+* land near 172, whose search bits alternate, so a comparator that remembers its last decision
+* would fail here.
+let follower_vth = @m.xdut.xcore.xmfp.msky130_fd_pr__pfet_01v8_lvt[delvto] + 0.028
+alter @m.xdut.xcore.xmfp.msky130_fd_pr__pfet_01v8_lvt[delvto] = $&follower_vth
+let comparator_vth = @m.xdut.xcomparator.xminp.msky130_fd_pr__nfet_01v8[delvto] + 0.005
+alter @m.xdut.xcomparator.xminp.msky130_fd_pr__nfet_01v8[delvto] = $&comparator_vth
+
 tran 20p 1900n
 let dout = v(outp) - v(outn)
 let dline = v(linep) - v(linen)
 
 * CALIBRATION
-meas tran tdone when v(cal_done)=$&vhalf rise=1
-let cal_us = (tdone - 100n) * 1e6
-echo "cal_us = $&cal_us"
+* A calibration that leaves more than the specification's 4 mV gives no cal_us, so it fails.
 meas tran heldpre find dout at=58.2n
 let precal_mv = abs(heldpre) * 1000
 echo "precal_mv = $&precal_mv"
 meas tran heldidle avg dout from=1545.5n to=1549.5n
 let residual_mv = abs(heldidle) * 1000
 echo "residual_mv = $&residual_mv"
+meas tran tdone when v(cal_done)=$&vhalf rise=1
+let cal_us = (tdone - 100n) * 1e6
+if residual_mv le 4
+  echo "cal_us = $&cal_us"
+end
 meas tran cmtrack avg v(xdut.tp) from=1541n to=1544n
 echo "track_cm_v = $&cmtrack"
 let code = 0

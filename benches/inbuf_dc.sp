@@ -34,6 +34,8 @@ echo "cg_vov_v = $&vov"
 echo "cg_vsd_v = $&vsd"
 let vdsat = abs(@m.xin.xmcgp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 echo "cg_vdsat_v = $&vdsat"
+let margin = (vsd - vdsat) * 1000
+echo "cg_margin_mv = $&margin"
 echo "cg_vsg_v = $&vsg"
 echo "cg_current_ma = $&icg"
 echo "pin_v = $&vpin"

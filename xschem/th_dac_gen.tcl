@@ -2,26 +2,9 @@
 # Types out th_dac.sch: 255 unit sources as separate instances, one switch pair and one inverter per bit.
 # Run from the project root: tclsh xschem/th_dac_gen.tcl
 
-set out {}
-set lab 0
-proc emit {s} { append ::out $s "\n" }
-proc label {x y net {rot 0}} {
-  incr ::lab
-  emit "C {lab_pin.sym} $x $y $rot 0 {name=l$::lab sig_type=std_logic lab=$net}"
-}
-proc note {x y text} { emit "T {$text} $x $y 0 0 0.2 0.2 {}" }
-set junc {ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0}
-proc mos {model x y name W L nf d g s b {comment {}}} {
-  emit "C {sky130_fd_pr/$model.sym} $x $y 0 0 {name=$name L=$L W=$W nf=$nf mult=1 $::junc model=$model spiceprefix=X}"
-  label [expr {$x-20}] $y $g
-  if {[string match n* $model]} { set dy -30 } else { set dy 30 }
-  label [expr {$x+20}] [expr {$y+$dy}] $d 2
-  label [expr {$x+20}] [expr {$y-$dy}] $s 2
-  label [expr {$x+20}] $y $b 2
-  if {$comment ne {}} { note [expr {$x+40}] [expr {$y+40}] $comment }
-}
+source [file join [file dirname [info script]] schlib.tcl]
+header xschem/th_dac_gen.tcl
 
-emit "v {xschem version=3.4.5 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}"
 
 # PORTS
 set n 0
@@ -56,6 +39,4 @@ for {set k 0} {$k < 8} {incr k} {
   }
 }
 
-set f [open xschem/th_dac.sch w]
-puts -nonewline $f $out
-close $f
+save [file join [file dirname [info script]] th_dac.sch]

@@ -23,18 +23,18 @@ C {lab_pin.sym} 420 30 2 0 {name=l6 sig_type=std_logic lab=tn}
 C {lab_pin.sym} 420 -30 2 0 {name=l7 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 420 0 2 0 {name=l8 sig_type=std_logic lab=inn}
 T {40 CG units, gm sets unity gain into R_th} 460 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 300 0 0 {name=Mcsp L=0.35 W=320 nf=160 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 300 0 0 {name=Mcsp L=0.35 W=480 nf=240 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -20 300 0 0 {name=l9 sig_type=std_logic lab=vrep}
 C {lab_pin.sym} 20 330 2 0 {name=l10 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 20 270 2 0 {name=l11 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 300 2 0 {name=l12 sig_type=std_logic lab=vdd}
-T {80 units, twice the CG, takes over the feed when hot and fast} 60 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 300 0 0 {name=Mcsn L=0.35 W=320 nf=160 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {120 units, 3x the CG, takes over the feed when hot and fast} 60 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 300 0 0 {name=Mcsn L=0.35 W=480 nf=240 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 380 300 0 0 {name=l13 sig_type=std_logic lab=vrep}
 C {lab_pin.sym} 420 330 2 0 {name=l14 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 420 270 2 0 {name=l15 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 420 300 2 0 {name=l16 sig_type=std_logic lab=vdd}
-T {80 units, twice the CG, takes over the feed when hot and fast} 460 340 0 0 0.2 0.2 {}
+T {120 units, 3x the CG, takes over the feed when hot and fast} 460 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 600 0 0 {name=Rtp W=1 L=7.45 model=res_high_po spiceprefix=X mult=20}
 C {lab_pin.sym} 0 570 2 0 {name=l17 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 0 630 2 0 {name=l18 sig_type=std_logic lab=inp}
@@ -71,12 +71,12 @@ C {lab_pin.sym} 820 30 2 0 {name=l36 sig_type=std_logic lab=ibcg}
 C {lab_pin.sym} 820 -30 2 0 {name=l37 sig_type=std_logic lab=vrep}
 C {lab_pin.sym} 820 0 2 0 {name=l38 sig_type=std_logic lab=vrep}
 T {one CG unit, replica of the CG at I_CG_REF} 860 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 300 0 0 {name=Mcsrep L=0.35 W=8 nf=4 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 300 0 0 {name=Mcsrep L=0.35 W=12 nf=6 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 780 300 0 0 {name=l39 sig_type=std_logic lab=vrep}
 C {lab_pin.sym} 820 330 2 0 {name=l40 sig_type=std_logic lab=vrep}
 C {lab_pin.sym} 820 270 2 0 {name=l41 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 820 300 2 0 {name=l42 sig_type=std_logic lab=vdd}
-T {2 units, replica of the feed sources} 860 340 0 0 0.2 0.2 {}
+T {3 units, replica of the feed sources} 860 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 800 600 0 0 {name=Rrep1 W=1 L=7.45 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 800 570 2 0 {name=l43 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 800 630 2 0 {name=l44 sig_type=std_logic lab=vr1}

@@ -1,0 +1,91 @@
+# pam4_th
+
+pam4_th is a differential track-and-hold on SKY130 (sky130A, 1.8 V devices) that feeds the
+eye-monitor ADC of an automotive multi-gigabit Ethernet PHY. It samples a 1 GBd PAM4 line in
+equivalent time at 100 MS/s, and it cancels its own differential offset at every start-up and on
+request while the PHY holds the line in electrical idle.
+
+The sampling core is an open-loop pair of nfet_01v8_lvt switches onto cap_mim_m3_1 hold
+capacitors. Half-size dummy switches, shorted across the hold node and driven by the inverted
+clock, take back the switch's channel charge, as in "A switched-capacitor based track-and-hold
+amplifier suitable for PAM4 signaling in 45-nm CMOS" (El Mokdad, Salameh, Atallah; Sect. 4 and
+Sect. 5.3). Offset calibration is our own addition: a trim DAC at the buffer's outputs, a StrongARM
+comparator and two successive-approximation searches with the comparator's inputs swapped.
+
+```
+ inp ─[pad]─┐                                   ┌───────────── th_core ──────────────┐
+            ├─ th_inbuf ── tp ──┬──── switch ── hp ─ Chold, dummy on phib, PMOS follower ─ outp ─ 500 fF ADC
+ inn ─[pad]─┘  PMOS common gate  │  tn ─ switch ── hn ─ Chold, dummy on phib, PMOS follower ─ outn ─ 500 fF ADC
+               100 ohm termination│     │ (phi)    └─────────────────────────────────────┘    │
+                         th_dac ──┴─────┘ 7 bits + half step, PMOS current steering          │
+                           ▲ trim[7:0]                                                        │
+ clk ─ th_clkdrv ─ phi, phib           th_comp: swap gates, StrongARM, SR latch ◄─────────────┘
+  │                                        │ comp_q           ▲ comp_en, swap
+  └─ th_cal (SystemVerilog, Icarus in d_cosim) ◄── bias_ok ── th_bias: constant gm, bandgap V/R, start-up
+        ▲ rst_n, cal_req         ──► cal_done, trim[7:0]
+```
+
+The leaf cells are xschem schematics, the level above is the hand-written SPICE subcircuit
+`spice/pam4_th.spice`, and the calibration logic is `rtl/th_cal.sv`. In simulation the logic runs
+in Icarus through ngspice's d_cosim, behind bridges with 100 ps edges and kit standard-cell
+buffers, so every analog cell sees a real driver. The datasheet is `docs/datasheet.md`.
+
+## Results
+
+Every figure below comes from the schematic netlists with junction areas and estimated wire loads
+(no layout is extracted yet), in the run `signoff run signoff/pam4_th.toml` of this revision, at
+the four locked corners (tt 1.8 V 27 C; ss 1.62 V -40 C; ss 1.62 V 125 C; ff 1.98 V 125 C) and,
+where the row asks, at -40, 27 and 125 C of each. "Worst" is the worst corner's figure.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| Track bandwidth, line to hold node | at least 1.2 GHz | 1.483 GHz | ss, 125 C | met, schematic |
+| Droop of each hold node | at most 20 uV/ns | 15.84 uV/ns | ff_hot | met, schematic |
+| Ratio of level mismatch | at least 0.97 | 0.9752 | ff_hot | met, schematic |
+| Calibration time from reset | at most 1.5 us | 0.772 us | ss_hot | met, schematic with co-simulated logic |
+| Power, comparator idle | at most 30 mW | 22.35 mW | tt | met, schematic |
+| Held eye at tt | at least 100 mV | 110.4 mV | tt | met, schematic with co-simulated logic |
+| Held eye, every corner | at least 80 mV | 91.9 mV | ff_hot | met, schematic with co-simulated logic |
+| Bias start-up to 5% | at most 2 us | 0.179 us | ss_hot | met, schematic |
+| Bias loop phase margin | at least 60 deg | see below | | see below |
+| Logic bench failures | 0 | 0 | Icarus | met |
+| Unknown outputs after reset | 0 | 0 | Icarus | met |
+| Hold SNR (stretch, a .noise estimate) | at least 58 dB | 58.84 dB | ff_hot, 125 C | met, schematic |
+| Input S11 to 1 GHz (stretch) | at most -10 dB | -15.65 dB | ff_hot | met, schematic |
+| Residual offset after calibration | at most 4 mV | | | pending: needs the real-number model |
+| Model agreement | at most 5 mV | | | pending: needs the real-number model |
+| Logic route, setup and hold slack | 0 | | | pending: flow not run yet |
+
+The channel bench also carries a fixed mismatch (one follower 28 mV, one comparator input 5 mV):
+the calibration cuts its 22 mV of output offset to under 0.8 mV at every corner, and a residual over
+4 mV would withhold cal_us and fail the calibration row. Open items, with their reasons, are listed
+in `signoff/pending`, which CI prints.
+
+## Build and test
+
+The project needs the tools of this machine image: `signoff` (the project's sign-off command;
+only a last line of SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed
+is on the pending list), ngspice 45 with XSPICE d_cosim and its ivlng.so, xschem, Icarus Verilog
+13, Tcl, and sky130A under `$PDK_ROOT`.
+
+```
+make        # netlist the cells, compile the logic, run the channel at tt
+make test   # what CI runs: build, measurement and logic tests, pending list, signoff run
+```
+
+`make runs` starts the runs kept outside the rows (headroom, supply step, power-up), whose results
+are recorded in `docs/review.md`.
+
+## Files
+
+| Path | Contents |
+|---|---|
+| `xschem/` | leaf cells; `th_dac.sch`, `th_bias*.sch` and `th_comp.sch` are typed out by the generator scripts beside them |
+| `spice/pam4_th.spice` | the level above: cells, wire-load estimates, logic, bridges and kit buffers |
+| `rtl/th_cal.sv` | calibration logic |
+| `tb/` | self-checking logic bench and reset test |
+| `benches/` | ngspice decks of the sign-off rows, and the held-level measurement |
+| `runs/` | decks run outside the rows, with their configuration |
+| `signoff/` | the configuration, the locked limits and the pending list |
+| `tests/` | measurement tests and their cases, planted faults |
+| `docs/`, `doc/` | datasheet, design failures, review status, design review |

@@ -1,0 +1,93 @@
+# Design failures
+
+Each entry is a failure met while building the first cut: what failed, its cause and the fix.
+Figures are from schematic runs of the named bench.
+
+## Input buffer (th_inbuf)
+
+- **No model for the planned CG unit.** pfet_01v8_lvt at L = 0.15 um gives "could not find a valid
+  modelname": the lvt PMOS bins start at L = 0.35 um. Fix: the CG unit is pfet_01v8_lvt W = 4 um,
+  L = 0.35 um, nf = 2, in th_inbuf and in the constant-gm core of th_bias alike.
+- **Replica current 30% off.** The wide CG devices carried the unit's nrs/nrd (0.29/4), so each had
+  about 15 ohm of source degeneration. Fix: nrs, nrd and the junction terms are expressions of W.
+- **CG pair in triode at ff, 1.62 V, 125 C.** With R_t alone feeding the constant-gm current
+  (130 to 160 uA a unit there), I_CG x R_t reached 0.55 to 0.65 V, the CG gate fell to 0.10 V and
+  V_SD to 0.58 V against a Vdsat of 0.67 V (gain 0.77). Fix: a pfet_01v8_lvt feed source in
+  parallel with R_t (120 units, 3 in the replica), gated from the replica's source node. It is off
+  at ss_cold and takes most of the extra current when fast and hot. The crossing run now gives
+  V_SD 0.720 V against Vdsat 0.692 V, gate 0.37 V, gain 0.87.
+- **Track common mode above its window.** With R_L 90 ohm and R_pu 900 ohm the track CM was 0.51 to
+  0.54 V at 1.62 V, because I_CG x R_th alone is about 0.3 V at unity gain. A second try with
+  R_pu 2 kohm gave 0.31 V at ss_cold, below the window. Fix: R_L 86 ohm and R_pu 1.18 kohm, which
+  put it at 0.351 V (ss_cold) and 0.470 V (ss_hot), inside the window but at both of its edges.
+- **Gain low at hot corners.** The bias holds the gm of its own unit, but the CG's gm per unit
+  current falls faster at 125 C, and I_CG_REF is 88 uA at ss_hot against 98 uA at tt. Gain was
+  0.89 at ss_hot. Fix: 38 to 40 CG units (ss_hot 0.924 in inbuf_dc). Still open at the
+  ff, 1.62 V, 125 C crossing (0.87).
+- **Compression at ss_cold above its stage budget.** 1.98% against 1.2%, because the constant-gm
+  current drops the CG overdrive to 0.34 V at -40 C, and with gain and termination fixed the CG's
+  share of the pin current is fixed near 0.63. Open: its RLM cost is about half the compression, and
+  the channel's rlm row is met.
+
+## Clock driver and sampling core (th_clkdrv, th_core)
+
+- **Dummy cancellation lost, 22 mV pedestal.** phib came through a transmission-gate path and rose
+  60 to 80 ps before phi fell, so the dummies drew their charge through the still-on switches.
+  Fix: phib is an inverter driven from phi, so it always rises after phi falls (skew 21 ps at tt,
+  34 ps at ss_cold, 17 ps at ff_hot, against a 20 ps target).
+- **Droop of 40 uV/ns at ff_hot, common to both hold nodes.** vbp_ref settles for tens of ns after
+  the DAC and follower steps, and the follower tops' current drift reaches the hold nodes through
+  the followers (0.16 uV/ns with vbp_ref forced stiff). Fix: a 3.6 pF MIM bypass from vbp_ref to vdd
+  in th_core, giving 15.8 uV/ns at ff_hot.
+- **Droop window on the follower's settling tail.** The first window read 25 to 39 uV/ns at tt.
+  Fix: followers widened from 40 to 64 um, and the window starts 1.5 ns after phi falls.
+
+## Bias (th_bias) and trim DAC (th_dac)
+
+- **Sizes with no valid model.** nfet_01v8 L = 1 W = 4 nf = 2 aborts with "Dsub is negative", and
+  L = 20 W = 0.42 aborts at ss with "Pclm is not positive". Fix: other sizes.
+- **OTA railed when driving the PMOS gates.** A PMOS-input OTA cannot reach vdd - Vsg at high vdd
+  and low V_BE. Fix: the OTA drives an NMOS into a diode-connected 4-unit PMOS; vbp_ref is a matched
+  NMOS copy into its own diode, so the 400 gates it drives sit outside the loop.
+- **The OTA loop could not be opened by a bench.** Fix: th_bias is a wrapper of th_bias_core, whose
+  amplifier output and driven node are separate ports; th_bias ties them.
+- **Start-up of 2.4 us at ss_cold.** The kick held the loop current near its final value, so the OTA
+  saw no error and vbp_ref came last. Fix: the kick charges the OTA's output node directly while the
+  loop's current sense is low.
+- **Kick half on at the operating point** (tt, -40 C, loop gain 1.7 dB) because the sense and its
+  pull-down were equally strong. Fix: a 4-unit sense against two L = 8 um pull-downs in series.
+- **False low-current state at ss_cold** (DAC step 0.12 mV) once the OTA tail came from the CG core:
+  with both PNPs off the two branches are plain resistors and the OTA sees no error at any current.
+  Fix: the tail comes from the loop, and the loop NMOS runs at 5/4 of the OTA load density, so the
+  current grows until the PNPs conduct.
+- **OTA out of saturation at ff_hot**, DAC step 28% high, with taps at 0.75 V_BE. Fix: taps at
+  0.85 V_BE and the smaller loop-derived tail.
+- **bias_ok high at vdd = 0.9 V on a 1 ms ramp.** Fix: level senses of both currents and a supply
+  check tripping near 1.47 V, then a 1.3 pF timer. Still open: on the 1 ms ramp bias_ok rises 80 to
+  200 us before the ramp ends with the constant-gm current at 74 to 94% of its final value, because
+  that current rises about 10% from 1.62 to 1.8 V (channel-length modulation of the L = 0.35 um core
+  devices). rst_n must therefore be released only once the supply is in range.
+- **ibcg sink compliance at ff_hot.** 88% of its current at 0.25 V with W = 40 um. Fix: W = 80 um.
+- **DAC step 7% apart between design runs and sign-off.** signoff runs ngspice in HSPICE
+  compatibility mode, which changes how W = 8 nf = 4 matches W = 2 nf = 1 of pfet_01v8. Fix: design
+  runs use the same mode.
+
+## Comparator (th_comp)
+
+- **Offset above 5 mV at tt.** The NAND SR latch loaded the two StrongARM outputs unequally,
+  depending on its stored state. Fix: two-inverter buffers on each latch output before the SR latch
+  (offset 0.1 to 0.85 mV, systematic, every corner).
+- **Strobe delay outside 0.5 to 1 ns.** L = 1.0 um gave 0.94 ns at tt and more at ss; L = 0.6 um went
+  below 0.5 ns at ff. Fix: L = 0.72 um (0.545 ns at ff_hot, 0.957 ns at ss_hot).
+
+## Calibration logic (th_cal) and co-simulation
+
+- **Final trim a half step low.** With the plan's c1 + c2 (and a first try of c1 + c2 + 1), the
+  self-checking bench found residuals down to -1.24 mV at codes x.01 and x.49. Each search keeps a
+  trial bit while the output at trim 2c + 1 is not too high, so it ends on the lower edge of a
+  1.25 mV bin whose centre is 2c + 2. Fix: final trim = c1 + c2 + 2.
+- **Final trim wrapped to 0.** Two full-scale codes give c1 + c2 + 2 = 256, which an 8-bit sum
+  wraps to 0, the far end of the range. Fix: the sum saturates at 255; the bench checks both ends.
+- **Calibration twice as fast at ss corners (0.38 us).** The bridge's 0.78/0.82 V band let a slow
+  clock edge read 0, x, 1, which Icarus took as two rising edges. Fix: one threshold at vdd/2, and
+  the clock reaches the bridge through a kit buffer.
