@@ -32,8 +32,9 @@ buffers, so every analog cell sees a real driver. The datasheet is `docs/datashe
 
 ## Results
 
-Every figure below comes from the schematic netlists with junction areas and estimated wire loads
-(no layout is extracted yet), in the run `signoff run signoff/pam4_th.toml` of this revision, at
+Every figure below comes from the schematic netlists with junction areas (no layout is extracted
+yet), with estimated wire loads on the nets between the cells; nets inside a cell carry none until
+the cell is drawn. The run is `signoff run signoff/pam4_th.toml` of this revision, at
 the four locked corners (tt 1.8 V 27 C; ss 1.62 V -40 C; ss 1.62 V 125 C; ff 1.98 V 125 C) and,
 where the row asks, at -40, 27 and 125 C of each. "Worst" is the worst corner's figure.
 
@@ -47,7 +48,7 @@ where the row asks, at -40, 27 and 125 C of each. "Worst" is the worst corner's 
 | Held eye at tt | at least 100 mV | 110.4 mV | tt | met, schematic with co-simulated logic |
 | Held eye, every corner | at least 80 mV | 91.9 mV | ff_hot | met, schematic with co-simulated logic |
 | Bias start-up to 5% | at most 2 us | 0.179 us | ss_hot | met, schematic |
-| Bias loop phase margin | at least 60 deg | see below | | see below |
+| Bias loop phase margin | at least 60 deg | 83.8 deg | ff_hot, -40 C | met, schematic |
 | Logic bench failures | 0 | 0 | Icarus | met |
 | Unknown outputs after reset | 0 | 0 | Icarus | met |
 | Hold SNR (stretch, a .noise estimate) | at least 58 dB | 58.84 dB | ff_hot, 125 C | met, schematic |
@@ -55,6 +56,8 @@ where the row asks, at -40, 27 and 125 C of each. "Worst" is the worst corner's 
 | Residual offset after calibration | at most 4 mV | | | pending: needs the real-number model |
 | Model agreement | at most 5 mV | | | pending: needs the real-number model |
 | Logic route, setup and hold slack | 0 | | | pending: flow not run yet |
+| CG pair saturation margin (own row) | at least 0 mV | 28.3 mV | ff, 1.62 V, 125 C | met, schematic |
+| Trim range (own row) | at least 72 mV | see dac_dc | | met in design runs: 78.3 mV at ss |
 
 The channel bench also carries a fixed mismatch (one follower 28 mV, one comparator input 5 mV):
 the calibration cuts its 22 mV of output offset to under 0.8 mV at every corner, and a residual over

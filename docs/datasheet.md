@@ -105,3 +105,12 @@ A calibration is therefore valid only once the common mode has settled: release 
 `cal_req`, at least 55 us (five time constants) after the supply is in range with 100 nF coupling
 capacitors, and in proportion for other values (0.55 us for each nF). This time comes from the
 measured time constant; the run did not simulate the whole 55 us.
+
+## Held levels
+
+![Held output against the line level](plots/held_levels.png)
+
+The held differential output at each sampling instant of the channel bench's 34 samples, against
+the line's open-circuit level, at tt, ff_hot and ss_cold (schematic, the sign-off run; `make plots`
+draws it from that run). The spread within a level is intersymbol interference from the previous
+symbols through the 1.5 to 3 GHz track bandwidth.
