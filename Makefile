@@ -61,6 +61,7 @@ runs: build
 	signoff sim $(RUNS) supply_step --corner tt | tee build/runs/supply_step.log
 	signoff sim $(RUNS) powerup --corner tt | tee build/runs/powerup.log
 	signoff sim $(CONFIG) inbuf_dc --corner ss_cold | tee build/runs/inbuf_dc.log
+	for corner in tt ss_cold ff_hot; do signoff sim $(RUNS) clkdrv --corner $$corner; done | tee build/runs/clkdrv.log
 
 # DATASHEET PLOTS
 # From the channel runs of the last sign-off run; gnuplot comes from Debian (gnuplot-nox).

@@ -1,15 +1,11 @@
 #!/usr/bin/env tclsh
-# Held PAM4 levels from the channel bench: each sample's line level, its held output, then the
-# mean of every level, the ratio of level mismatch and the smallest gap between adjacent levels.
-#
-# Input: rows "index vin index vheld" (ngspice wrdata of two vectors, volts), by default
-# $SIGNOFF_DIR/held.txt; lines starting with # are skipped. Exit 1 on missing, short or garbled input.
 
 proc fail {message} {
     puts stderr "pam4_levels: $message"
     exit 1
 }
 
+# Rows "index vin index vheld" in volts, as the channel bench writes them; # starts a comment.
 proc read_samples {path} {
     if {![file readable $path]} { fail "no sample file $path" }
     set handle [open $path r]

@@ -33,8 +33,9 @@ Figures are from schematic runs of the named bench.
 
 - **Dummy cancellation lost, 22 mV pedestal.** phib came through a transmission-gate path and rose
   60 to 80 ps before phi fell, so the dummies drew their charge through the still-on switches.
-  Fix: phib is an inverter driven from phi, so it always rises after phi falls (skew 21 ps at tt,
-  34 ps at ss_cold, 17 ps at ff_hot, against a 20 ps target).
+  Fix: phib is an inverter driven from phi, so it always rises after phi falls. The skew is then
+  22 ps at tt, 34 ps at ss_cold and 17 ps at ff_hot against a 20 ps target (`clkdrv` bench in
+  `make runs`); it is kept over the target at tt and ss_cold because a leading phib costs far more.
 - **Droop of 40 uV/ns at ff_hot, common to both hold nodes.** vbp_ref settles for tens of ns after
   the DAC and follower steps, and the follower tops' current drift reaches the hold nodes through
   the followers (0.16 uV/ns with vbp_ref forced stiff). Fix: a 3.6 pF MIM bypass from vbp_ref to vdd

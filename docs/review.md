@@ -7,7 +7,7 @@ corners; the other runs are `make runs` (configuration `runs/runs.toml`) or a na
 
 | ID | Status | Test or run, and what it gave |
 |---|---|---|
-| D1 | fixed | The CG alone is biased by constant gm; the DAC and follower tops by a bandgap V/R current; the track CM by a poly ratio. Sign-off run, `channel`: track CM 0.361 V (ss_cold), 0.482 V (ss_hot), 0.487 V (tt), 0.648 V (ff_hot). `dac_dc` at each corner (design runs): step 0.614 to 0.631 mV, range 78.3 to 80.5 mV, DNL under 0.005 LSB. |
+| D1 | fixed; CM budget at its edge, listed | The CG alone is biased by constant gm; the DAC and follower tops by a bandgap V/R current; the track CM by a poly ratio. Sign-off run, `channel`: track CM 0.361 V (ss_cold), 0.482 V (ss_hot), 0.487 V (tt), 0.648 V (ff_hot); ss_hot is 12 mV over the plan's 0.47 V. Sign-off run, `dac_range` row: the smaller end of the trim range at every corner. `dac_dc` at each corner (design runs): step 0.614 to 0.631 mV, range 78.3 to 80.5 mV, DNL under 0.005 LSB. |
 | D2 | fixed | `make runs`, `headroom`: top level held, trim 0 and 255. The follower top keeps 247 mV over Vdsat at ss_cold and 418 mV at ff, 1.62 V, 125 C; top hold level 0.618 V at ss_hot with trim 255. |
 | D3 | open, listed | `inbuf_dc` at ss_cold (design run): compression 1.98% against the 1.2% stage budget, CG Vov 0.338 V (at least 0.30 V). The channel's RLM is 0.981 at ss_cold, so the binding row holds; the stage budget does not. See `docs/failures.md`. |
 | D4 | fixed | Sign-off run, `ac` at every corner and -40/27/125 C: worst 1.483 GHz at ss, 1.62 V, 125 C. That run's Ron x Chold is 44 ps against the 30 ps budget, which the other terms absorb. |
