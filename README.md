@@ -58,7 +58,7 @@ where the row asks, at -40, 27 and 125 C of each. "Worst" is the worst corner's 
 | Logic route, setup and hold slack | 0 | | | pending: flow not run yet |
 | CG pair saturation margin (own row) | at least 0 mV | 28.3 mV | ff, 1.62 V, 125 C | met, schematic |
 | Trim range (own row) | at least 72 mV | 78.34 mV | ss_hot | met, schematic |
-| Comparator idle power (own row) | at most 10 uW | 3.06 uW | ff_hot | met, schematic (design run of the comp bench) |
+| Comparator idle power (own row) | at most 10 uW | 3.06 uW | ff_hot | met, schematic |
 
 The channel bench also carries a fixed mismatch (one follower 28 mV, one comparator input 5 mV):
 the calibration cuts its 22 mV of output offset to under 0.8 mV at every corner, and a residual over
