@@ -75,8 +75,9 @@ the range. At the bottom the lowest final code is 2, which leaves 1.25 mV of the
 | 128 (reset) | +0.3 mV |
 | 255 | +79.7 mV |
 
-One code step is 0.625 mV at the buffer output (dac_dc bench at tt: 0.6255 mV; 0.614 to 0.631 mV
-over the corners), and 0.03% apart between 1.62 and 1.98 V because the reference is a bandgap.
+One code step is 0.625 mV at the buffer output (`dac_dc` in the sign-off run: 0.6255 mV at tt,
+0.614 to 0.631 mV over the corners). It moves 0.03% between 1.62 and 1.98 V at tt (a design run of
+`dac_dc` at both supplies), because the reference is a bandgap.
 
 ## Handshake with the PHY
 

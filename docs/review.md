@@ -7,7 +7,7 @@ corners; the other runs are `make runs` (configuration `runs/runs.toml`) or a na
 
 | ID | Status | Test or run, and what it gave |
 |---|---|---|
-| D1 | fixed; CM budget at its edge, listed | The CG alone is biased by constant gm; the DAC and follower tops by a bandgap V/R current; the track CM by a poly ratio. Sign-off run, `channel`: track CM 0.361 V (ss_cold), 0.482 V (ss_hot), 0.487 V (tt), 0.648 V (ff_hot); ss_hot is 12 mV over the plan's 0.47 V. Sign-off run, `dac_range` row: the smaller end of the trim range at every corner. `dac_dc` at each corner (design runs): step 0.614 to 0.631 mV, range 78.3 to 80.5 mV, DNL under 0.005 LSB. |
+| D1 | fixed; CM budget at its edge, listed | The CG alone is biased by constant gm; the DAC and follower tops by a bandgap V/R current; the track CM by a poly ratio. Sign-off run, `channel`: track CM 0.361 V (ss_cold), 0.482 V (ss_hot), 0.487 V (tt), 0.648 V (ff_hot); ss_hot is 12 mV over the plan's 0.47 V. Sign-off run, `dac_dc` (the `dac_range` row): step 0.614 to 0.631 mV, range 78.3 to 80.5 mV, DNL under 0.005 LSB. |
 | D2 | fixed | `make runs`, `headroom`: top level held, trim 0 and 255. The follower top keeps 247 mV over Vdsat at ss_cold and 418 mV at ff, 1.62 V, 125 C; top hold level 0.618 V at ss_hot with trim 255. |
 | D3 | open, listed | `inbuf_dc` at ss_cold (design run): compression 1.98% against the 1.2% stage budget, CG Vov 0.338 V (at least 0.30 V). The channel's RLM is 0.981 at ss_cold, so the binding row holds; the stage budget does not. See `docs/failures.md`. |
 | D4 | fixed | Sign-off run, `ac` at every corner and -40/27/125 C: worst 1.483 GHz at ss, 1.62 V, 125 C. That run's Ron x Chold is 44 ps against the 30 ps budget, which the other terms absorb. |
@@ -19,4 +19,4 @@ corners; the other runs are `make runs` (configuration `runs/runs.toml`) or a na
 | R2 | fixed | `channel` carries a 28 mV follower and a 5 mV comparator mismatch; the trim lands at 168 to 172 (alternating search bits) and the residual is 0.16 to 0.76 mV over the corners. A residual over 4 mV withholds cal_us, so the calibration row fails. |
 | R3 | fixed, one case open | bias_ok needs the V/R current, the constant-gm current and the supply in range; `startup` prints settle_us as the later of the two currents. On a 1 ms ramp bias_ok still rises with the constant-gm current at 74 to 94% of final, since that current grows with the supply; the datasheet asks for rst_n only once vdd is in range. |
 | R4 | fixed | Handshake defined in the datasheet. `logic`: a stale cal_done after cal_req, and requests from 4 cycles before to 2 cycles after the end of a calibration. |
-| R5 | fixed | V_ref from the kit PNP. `dac_dc` at tt: step 0.62532 mV at 1.62 V and 0.62550 mV at 1.98 V. `make runs`, `supply_step` at tt: calibrated at 1.98 V, residual 0.35 mV; read again at 1.62 V with the same code, -0.61 mV. |
+| R5 | fixed | V_ref from the kit PNP. A design run of `dac_dc` at tt: step 0.62532 mV at 1.62 V and 0.62550 mV at 1.98 V. `make runs`, `supply_step` at tt: calibrated at 1.98 V, residual 0.35 mV; read again at 1.62 V with the same code, -0.61 mV. |
