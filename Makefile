@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 COSIM := build/cosim/th_cal_cosim.vvp
 CONFIG := signoff/pam4_th.toml
 
-.PHONY: all build netlist cosim channel test test-measure test-logic signoff pending runs plots clean
+.PHONY: all build netlist cosim channel test test-measure test-logic signoff pending runs crossings mismatch plots clean
 all: build channel
 
 build: netlist cosim
@@ -56,12 +56,26 @@ pending:
 RUNS := runs/runs.toml
 runs: build
 	@mkdir -p build/runs
-	signoff sim $(RUNS) headroom --corner ss_cold | tee build/runs/headroom.log
-	signoff sim $(RUNS) headroom --corner ff_hot_low | tee -a build/runs/headroom.log
+	signoff sim $(RUNS) headroom --corner ss_cold --schematic | tee build/runs/headroom.log
+	signoff sim $(RUNS) headroom --corner ff_hot_low --schematic | tee -a build/runs/headroom.log
 	signoff sim $(RUNS) supply_step --corner tt | tee build/runs/supply_step.log
 	signoff sim $(RUNS) powerup --corner tt | tee build/runs/powerup.log
 	signoff sim $(CONFIG) inbuf_dc --corner ss_cold | tee build/runs/inbuf_dc.log
 	for corner in tt ss_cold ff_hot; do signoff sim $(RUNS) clkdrv --corner $$corner; done | tee build/runs/clkdrv.log
+
+# CROSSINGS
+# Each block's shortest bench where the specification's ranges cross: ss at 1.98 V and -40 C,
+# ff at 1.62 V and 125 C, passives high and low with typical transistors.
+CROSSINGS := ss_cold_high,ff_hot_low,tt_rc_high,tt_rc_low
+crossings: build
+	@mkdir -p build/runs
+	signoff sim $(RUNS) startup stability inbuf_dc dac_dc comp clkdrv ac droop --corner $(CROSSINGS) --schematic --out build/runs/crossings | tee build/runs/crossings.log
+
+# MISMATCH
+# 30 fixed-seed samples of the mismatch rows at each corner, longer than CI allows.
+mismatch: build
+	@mkdir -p build/runs
+	signoff sim $(CONFIG) calibration startup comp --samples 30 --corner tt,ss_cold,ss_hot,ff_hot --out build/runs/mismatch | tee build/runs/mismatch.log
 
 # DATASHEET PLOTS
 # From the channel runs of the last sign-off run; gnuplot comes from Debian (gnuplot-nox).

@@ -45,8 +45,6 @@ let vout = v(outp)
 echo "op_vpin_diff_v = $&vpin"
 echo "op_hold_top_v = $&vhold"
 echo "op_outp_v = $&vout"
-let ron = 1 / @m.xcore.xmswp.msky130_fd_pr__nfet_01v8_lvt[gds]
-echo "op_ron_ohm = $&ron"
 ac dec 40 1e6 20e9
 let hd = v(xcore.hp) - v(xcore.hn)
 let vd = v(sp) - v(sn)

@@ -1,8 +1,10 @@
 hold droop with the top level held and the input at the opposite level
 * The slope is taken between the means of the first and last 0.5 ns of a window from 1.5 ns
 * to 4.5 ns after phi falls, once the follower has settled.
-* The line sits at the top PAM4 level (+200 mV across the pins) through two track phases,
-* the switch opens, and the line moves to the bottom level while the nodes hold.
+* The line sits at the top PAM4 level (+200 mV across the pins) through ten track phases,
+* the switch opens, and the line moves to the bottom level while the nodes hold. The first
+* periods after the operating point carry the bias loop's recovery from the first clock edges,
+* which slopes both hold nodes by as much as the leakage: the tenth hold is read instead.
 
 .param vtop = 0.2
 .options method=gear reltol=1e-5 abstol=1e-14 vntol=1e-8
@@ -12,8 +14,8 @@ vdd vdd 0 {vdd}
 xbias vdd 0 ibcg vbp bias_ok th_bias
 
 * LINE, AC COUPLING AND PADS
-vsp sp 0 pwl(0 0 0.2n 0 0.23n {vtop} 16n {vtop} 16.03n {-vtop})
-vsn sn 0 pwl(0 0 0.2n 0 0.23n {-vtop} 16n {-vtop} 16.03n {vtop})
+vsp sp 0 pwl(0 0 0.2n 0 0.23n {vtop} 96n {vtop} 96.03n {-vtop})
+vsn sn 0 pwl(0 0 0.2n 0 0.23n {-vtop} 96n {-vtop} 96.03n {vtop})
 rsp sp spr 50
 rsn sn snr 50
 ccp spr inp 100n
@@ -21,7 +23,7 @@ ccn snr inn 100n
 cpadp inp 0 200f
 cpadn inn 0 200f
 
-* CLOCK: 100 MHz, 80 ps edges, falls at 5.5 ns and 15.5 ns
+* CLOCK: 100 MHz, 80 ps edges, falls at 5.5 ns and every 10 ns after
 vclk clks 0 pulse(0 {vdd} 0.5n 80p 80p 4.92n 10n)
 rclk clks clk 50
 
@@ -40,10 +42,10 @@ cloadn outn 0 500f
 .save v(xcore.hp) v(xcore.hn) v(phi) v(tp) v(tn)
 .control
 set num_threads=1
-tran 2p 20.2n 0 10p
-meas tran tfall when v(phi)=0.9 fall=2
-meas tran hp_held find v(xcore.hp) at=16n
-meas tran hn_held find v(xcore.hn) at=16n
+tran 2p 100.2n 0 10p
+meas tran tfall when v(phi)=0.9 fall=10
+meas tran hp_held find v(xcore.hp) at=96n
+meas tran hn_held find v(xcore.hn) at=96n
 let t1 = tfall + 1.5e-9
 let t2 = tfall + 2.0e-9
 let t3 = tfall + 4.0e-9

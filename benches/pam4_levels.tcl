@@ -82,11 +82,20 @@ proc report {path} {
     }
     set eye [min_of $gaps]
 
+    # MEMORY OF THE PREVIOUS SYMBOL
+    # Worst peak-to-peak spread of one level's held samples.
+    set spreads {}
+    foreach held $levels {
+        lappend spreads [expr {[max_of $held] - [min_of $held]}]
+    }
+    set isi [max_of $spreads]
+
     for {set i 0} {$i < 4} {incr i} {
         puts [format "level%d_mv = %.4f" $i [expr {1000 * [lindex $means $i]}]]
     }
     puts [format "rlm = %.5f" $rlm]
     puts [format "eye_mv = %.4f" [expr {1000 * $eye}]]
+    puts [format "isi_mv = %.4f" [expr {1000 * $isi}]]
     puts [format "samples = %d" [expr {[llength [lindex $levels 0]] + [llength [lindex $levels 1]] + [llength [lindex $levels 2]] + [llength [lindex $levels 3]]}]]
 }
 

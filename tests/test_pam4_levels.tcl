@@ -38,10 +38,10 @@ proc refuse {name} {
 }
 
 # KNOWN ANSWERS
-expect levels_ideal.txt {rlm 1.0 1e-4 eye_mv 133.3333 0.01 level0_mv -200.0 0.01 level3_mv 200.0 0.01 samples 12 0}
-expect levels_compressed.txt {rlm 0.947368 1e-4 eye_mv 123.3333 0.01 level3_mv 190.0 0.01}
-expect levels_worst_low.txt {eye_mv 90.0 0.01 level1_mv -70.0 0.01}
-expect levels_worst_high.txt {eye_mv 90.0 0.01 level2_mv 70.0 0.01}
+expect levels_ideal.txt {rlm 1.0 1e-4 isi_mv 0.0 0.01 eye_mv 133.3333 0.01 level0_mv -200.0 0.01 level3_mv 200.0 0.01 samples 12 0}
+expect levels_compressed.txt {isi_mv 0.0 0.01 rlm 0.947368 1e-4 eye_mv 123.3333 0.01 level3_mv 190.0 0.01}
+expect levels_worst_low.txt {isi_mv 30.0 0.01 eye_mv 90.0 0.01 level1_mv -70.0 0.01}
+expect levels_worst_high.txt {isi_mv 30.0 0.01 eye_mv 90.0 0.01 level2_mv 70.0 0.01}
 expect levels_inverted.txt {eye_mv -133.3333 0.01 rlm 1.0 1e-4 level0_mv 200.0 0.01}
 
 # BROKEN INPUTS

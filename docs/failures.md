@@ -43,6 +43,26 @@ Figures are from schematic runs of the named bench.
 - **Droop window on the follower's settling tail.** The first window read 25 to 39 uV/ns at tt.
   Fix: followers widened from 40 to 64 um, and the window starts 1.5 ns after phi falls.
 
+- **Held value remembered the previous symbol (about 5% of its step).** A design run of the PAM4
+  pattern on the signal path alone (tt) gave an isi_mv of 18.9 mV. With a 400 mV step 0.5 ns
+  before the opening, the follower output still lagged the hold node by 59 mV (its time constant
+  into 500 fF is about 0.22 ns), and as it settled in hold the follower's gate capacitance, about
+  a quarter of the hold node's, dragged the held value by 13 mV. More follower current (2, 2.5 and
+  3 times) and narrower followers only brought the drag to 8.3, 7.1 and 5.7 mV. MIM caps of
+  100 fF crossed from each hold node to the other output cancel the drag differentially at tt
+  (1.4 mV), but they track the MOS gate capacitance poorly (4.3 to 8.6 mV at the corners) and
+  their Miller load took the ss_hot bandwidth to 1.19 GHz. Fix: an inverted pfet_01v8_lvt of the
+  follower's length, gate on one hold node and source, drain and well on the other output, 52 um
+  wide (swept over 40, 52 and 58 um), with hold caps of 12 x 12 um and 40 um switches to win the
+  bandwidth back. The same design run then gives 1.1 (tt), 1.9 (ss_cold), 3.0 (ss_hot) and
+  2.7 mV (ff_hot); what is left at ss_hot is the track bandwidth's own settling.
+- **Droop read during the bias loop's recovery.** With the cross devices the droop bench read
+  38 uV/ns at ff_hot, both hold nodes rising together. The bench read the second hold after the
+  operating point, while vbp_ref still drifted from the first clock edges, and the cross devices
+  couple an output common-mode drift into both hold nodes. Without them, the same short bench read
+  23 uV/ns and a tenth hold 4.9 uV/ns. Fix: the droop bench reads the tenth hold (same 1.5 to
+  4.5 ns window), where the drift is gone: 3.5 uV/ns at ff_hot, 6.0 at ss_hot.
+
 ## Bias (th_bias) and trim DAC (th_dac)
 
 - **Sizes with no valid model.** nfet_01v8 L = 1 W = 4 nf = 2 aborts with "Dsub is negative", and
