@@ -8,10 +8,10 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 COSIM := build/cosim/th_cal_cosim.vvp
 CONFIG := signoff/pam4_th.toml
 
-.PHONY: all build netlist cosim channel test test-measure test-logic signoff pending runs crossings mismatch plots clean
+.PHONY: all build netlist cosim layout channel test test-measure test-logic signoff pending runs crossings mismatch plots clean
 all: build channel
 
-build: netlist cosim
+build: netlist cosim layout
 
 netlist: $(NETLISTS)
 
@@ -23,6 +23,13 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	@grep -q '^\.subckt $*' $@
 
 build/xschem/th_bias.spice: xschem/th_bias_core.sch
+
+# CORE LAYOUT
+# GDS and .mag stay in build/; only the script is kept.
+layout: build/layout/th_core.gds
+
+build/layout/th_core.gds: layout/th_core.tcl
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/th_core.tcl
 
 # LOGIC FOR D_COSIM
 cosim: $(COSIM)
@@ -45,6 +52,7 @@ test-logic:
 	sh tb/run.sh
 
 signoff: build
+	signoff run signoff/th_core.toml
 	signoff run $(CONFIG)
 
 pending:

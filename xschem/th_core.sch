@@ -13,38 +13,38 @@ C {ipin.sym} -400 -200 0 0 {name=p6 lab=phib}
 C {ipin.sym} -400 -160 0 0 {name=p7 lab=vbp_ref}
 C {opin.sym} -400 -120 0 0 {name=p8 lab=outp}
 C {opin.sym} -400 -80 0 0 {name=p9 lab=outn}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=Mswp L=0.15 W=40 nf=10 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=Mswp L=0.15 W=48 nf=12 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -20 0 0 0 {name=l49 sig_type=std_logic lab=phi}
 C {lab_pin.sym} 20 -30 2 0 {name=l50 sig_type=std_logic lab=tp}
 C {lab_pin.sym} 20 30 2 0 {name=l51 sig_type=std_logic lab=hp}
 C {lab_pin.sym} 20 0 2 0 {name=l52 sig_type=std_logic lab=vss}
 T {40 um, Ron near 27 ohm at tt, sized with the cross devices for bandwidth at ss hot} 60 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 0 0 0 {name=Mswn L=0.15 W=40 nf=10 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 0 0 0 {name=Mswn L=0.15 W=48 nf=12 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 380 0 0 0 {name=l53 sig_type=std_logic lab=phi}
 C {lab_pin.sym} 420 -30 2 0 {name=l54 sig_type=std_logic lab=tn}
 C {lab_pin.sym} 420 30 2 0 {name=l55 sig_type=std_logic lab=hn}
 C {lab_pin.sym} 420 0 2 0 {name=l56 sig_type=std_logic lab=vss}
 T {40 um, Ron near 27 ohm at tt, sized with the cross devices for bandwidth at ss hot} 460 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 300 0 0 {name=Mdp L=0.15 W=20 nf=5 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 300 0 0 {name=Mdp L=0.15 W=24 nf=6 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -20 300 0 0 {name=l57 sig_type=std_logic lab=phib}
 C {lab_pin.sym} 20 270 2 0 {name=l58 sig_type=std_logic lab=hp}
 C {lab_pin.sym} 20 330 2 0 {name=l59 sig_type=std_logic lab=hp}
 C {lab_pin.sym} 20 300 2 0 {name=l60 sig_type=std_logic lab=vss}
 T {half-size dummy cancels the switch channel charge} 60 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 300 0 0 {name=Mdn L=0.15 W=20 nf=5 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 300 0 0 {name=Mdn L=0.15 W=24 nf=6 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 380 300 0 0 {name=l61 sig_type=std_logic lab=phib}
 C {lab_pin.sym} 420 270 2 0 {name=l62 sig_type=std_logic lab=hn}
 C {lab_pin.sym} 420 330 2 0 {name=l63 sig_type=std_logic lab=hn}
 C {lab_pin.sym} 420 300 2 0 {name=l64 sig_type=std_logic lab=vss}
 T {half-size dummy cancels the switch channel charge} 460 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 600 0 0 {name=Chp model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 600 0 0 {name=Chp model=cap_mim_m3_1 W=12 L=10 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 570 2 0 {name=l65 sig_type=std_logic lab=hp}
 C {lab_pin.sym} 0 630 2 0 {name=l66 sig_type=std_logic lab=vss}
-T {about 300 fF, the cross device adds its gate to the hold node} 60 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 600 0 0 {name=Chn model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
+T {about 260 fF, the cross device and the drawn wiring add about 200 fF more} 60 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 600 0 0 {name=Chn model=cap_mim_m3_1 W=12 L=10 MF=1 spiceprefix=X}
 C {lab_pin.sym} 400 570 2 0 {name=l67 sig_type=std_logic lab=hn}
 C {lab_pin.sym} 400 630 2 0 {name=l68 sig_type=std_logic lab=vss}
-T {about 300 fF, the cross device adds its gate to the hold node} 460 640 0 0 0.2 0.2 {}
+T {about 260 fF, the cross device and the drawn wiring add about 200 fF more} 460 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 900 0 0 {name=Mfp L=0.35 W=64 nf=16 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -20 900 0 0 {name=l69 sig_type=std_logic lab=hp}
 C {lab_pin.sym} 20 930 2 0 {name=l70 sig_type=std_logic lab=vss}
