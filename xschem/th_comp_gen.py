@@ -5,33 +5,35 @@ AD = ('ad="expr(\'int((@nf + 1)/2) * @W / @nf * 0.29\')" pd="expr(\'2*int((@nf +
       'nrd="expr(\'0.29 / @W \')" nrs="expr(\'0.29 / @W \')"')
 # name, type, model, W, L, nf, G, D, S, B, reason
 dev = [
- # swap control
+ # SWAP SELECT, GATED BY EN
  ("Mswapinvn","n","nfet_01v8",0.42,0.15,1,"swap","swapb","vss","vss","static select, minimum"),
  ("Mswapinvp","p","pfet_01v8",0.84,0.15,1,"swap","swapb","vdd","vdd","static select, 2x for balance"),
- ("Mpan","n","nfet_01v8",1,0.15,1,"swapb","inp","a","vss","pass inp to a, Ron small vs gate load"),
- ("Mpap","p","pfet_01v8",2,0.15,1,"swap","inp","a","vdd","PMOS half carries the 1.0-1.3 V CM"),
- ("Mnbn","n","nfet_01v8",1,0.15,1,"swapb","inn","b","vss","pass inn to b, same as inp path"),
- ("Mnbp","p","pfet_01v8",2,0.15,1,"swap","inn","b","vdd","PMOS half carries the 1.0-1.3 V CM"),
- ("Mpbn","n","nfet_01v8",1,0.15,1,"swap","inp","b","vss","crossed path, equal to straight"),
- ("Mpbp","p","pfet_01v8",2,0.15,1,"swapb","inp","b","vdd","crossed path, equal to straight"),
- ("Mnan","n","nfet_01v8",1,0.15,1,"swap","inn","a","vss","crossed path, equal to straight"),
- ("Mnap","p","pfet_01v8",2,0.15,1,"swapb","inn","a","vdd","crossed path, equal to straight"),
- # clock gate and strobe delay
- ("Meninvn","n","nfet_01v8",0.42,0.15,1,"en","enb","vss","vss","static enable, minimum"),
- ("Meninvp","p","pfet_01v8",0.84,0.15,1,"en","enb","vdd","vdd","static enable, 2x for balance"),
- ("Mgaten1","n","nfet_01v8",0.42,0.15,1,"clk","gate","vss","vss","NOR clk enb, light clk load"),
- ("Mgaten2","n","nfet_01v8",0.42,0.15,1,"enb","gate","vss","vss","holds gate low when idle"),
- ("Mgatep1","p","pfet_01v8",1.68,0.15,1,"enb","gatemid","vdd","vdd","series pair, 4x for NOR rise"),
- ("Mgatep2","p","pfet_01v8",1.68,0.15,1,"clk","gate","gatemid","vdd","series pair, 4x for NOR rise"),
- ("Mdelay1n","n","nfet_01v8",0.42,0.72,1,"gate","delay1","vss","vss","long L sets strobe delay"),
- ("Mdelay1p","p","pfet_01v8",0.84,0.72,1,"gate","delay1","vdd","vdd","long L sets strobe delay"),
- ("Mdelay2n","n","nfet_01v8",0.42,0.72,1,"delay1","delay2","vss","vss","long L sets strobe delay"),
- ("Mdelay2p","p","pfet_01v8",0.84,0.72,1,"delay1","delay2","vdd","vdd","long L sets strobe delay"),
- ("Mdelay3n","n","nfet_01v8",0.84,0.15,1,"delay2","delay3","vss","vss","restores edge for the driver"),
- ("Mdelay3p","p","pfet_01v8",1.68,0.15,1,"delay2","delay3","vdd","vdd","restores edge for the driver"),
- ("Mstroben","n","nfet_01v8",2,0.15,1,"delay3","strobe","vss","vss","drives tail and four resets"),
- ("Mstrobep","p","pfet_01v8",4,0.15,2,"delay3","strobe","vdd","vdd","drives tail and four resets"),
- # StrongARM
+ ("Mstraightn1","n","nfet_01v8",0.84,0.15,1,"en","straight","straightmid","vss","NAND en swapb, series pair 2x"),
+ ("Mstraightn2","n","nfet_01v8",0.84,0.15,1,"swapb","straightmid","vss","vss","NAND en swapb, series pair 2x"),
+ ("Mstraightp1","p","pfet_01v8",0.84,0.15,1,"en","straight","vdd","vdd","static select, light load"),
+ ("Mstraightp2","p","pfet_01v8",0.84,0.15,1,"swapb","straight","vdd","vdd","static select, light load"),
+ ("Mcrossn1","n","nfet_01v8",0.84,0.15,1,"en","cross","crossmid","vss","NAND en swap, series pair 2x"),
+ ("Mcrossn2","n","nfet_01v8",0.84,0.15,1,"swap","crossmid","vss","vss","NAND en swap, series pair 2x"),
+ ("Mcrossp1","p","pfet_01v8",0.84,0.15,1,"en","cross","vdd","vdd","static select, light load"),
+ ("Mcrossp2","p","pfet_01v8",0.84,0.15,1,"swap","cross","vdd","vdd","static select, light load"),
+ # SWAP SWITCHES
+ # PMOS alone passes the 1.0-1.1 V input CM. A standard PMOS, its threshold raised by the
+ # body effect, reaches 50 kohm at ss_cold and leaves a and b unsettled in hold. All four open
+ # while en is low, so the idle comparator neither loads outp and outn nor holds the capacitors.
+ ("Mpap","p","pfet_01v8_lvt",16,0.35,2,"straight","inp","a","vdd","lvt: 0.5-1.1 kohm at any corner"),
+ ("Mnbp","p","pfet_01v8_lvt",16,0.35,2,"straight","inn","b","vdd","inn to b, same as inp path"),
+ ("Mpbp","p","pfet_01v8_lvt",16,0.35,2,"cross","inp","b","vdd","crossed path, equal to straight"),
+ ("Mnap","p","pfet_01v8_lvt",16,0.35,2,"cross","inn","a","vdd","crossed path, equal to straight"),
+ # STROBE
+ # Rises with the clock, at the end of hold, once outp, outn and the capacitors have settled.
+ # The logic registers comp_q on that same edge, so it reads the decision of the edge before.
+ ("Mclockn1","n","nfet_01v8",2,0.15,1,"clk","strobeb","clockmid","vss","NAND clk en, drives strobe inverter"),
+ ("Mclockn2","n","nfet_01v8",2,0.15,1,"en","clockmid","vss","vss","NAND clk en, drives strobe inverter"),
+ ("Mclockp1","p","pfet_01v8",2,0.15,1,"clk","strobeb","vdd","vdd","NAND clk en, fast fall of strobeb"),
+ ("Mclockp2","p","pfet_01v8",2,0.15,1,"en","strobeb","vdd","vdd","holds strobeb high when idle"),
+ ("Mstroben","n","nfet_01v8",2,0.15,1,"strobeb","strobe","vss","vss","drives tail and four resets"),
+ ("Mstrobep","p","pfet_01v8",4,0.15,2,"strobeb","strobe","vdd","vdd","drives tail and four resets"),
+ # STRONGARM
  ("Mtail","n","nfet_01v8",4,0.15,2,"strobe","tail","vss","vss","fast pull-down, sets eval current"),
  ("Minp","n","nfet_01v8",4,0.5,2,"a","da","tail","vss","area for offset and noise"),
  ("Minn","n","nfet_01v8",4,0.5,2,"b","db","tail","vss","area for offset and noise"),
@@ -39,11 +41,11 @@ dev = [
  ("Mlatchnr","n","nfet_01v8",2,0.15,1,"outl","outr","db","vss","regeneration gm, minimum L"),
  ("Mlatchpl","p","pfet_01v8",2,0.15,1,"outr","outl","vdd","vdd","regeneration gm, minimum L"),
  ("Mlatchpr","p","pfet_01v8",2,0.15,1,"outl","outr","vdd","vdd","regeneration gm, minimum L"),
- ("Mresetol","p","pfet_01v8",1,0.15,1,"strobe","outl","vdd","vdd","precharge within the track phase"),
- ("Mresetor","p","pfet_01v8",1,0.15,1,"strobe","outr","vdd","vdd","precharge within the track phase"),
+ ("Mresetol","p","pfet_01v8",1,0.15,1,"strobe","outl","vdd","vdd","precharge within the hold phase"),
+ ("Mresetor","p","pfet_01v8",1,0.15,1,"strobe","outr","vdd","vdd","precharge within the hold phase"),
  ("Mresetda","p","pfet_01v8",1,0.15,1,"strobe","da","vdd","vdd","clears memory on the input drain"),
  ("Mresetdb","p","pfet_01v8",1,0.15,1,"strobe","db","vdd","vdd","clears memory on the input drain"),
- # output buffers, equal loads on outl and outr
+ # OUTPUT BUFFERS
  ("Mbufl1n","n","nfet_01v8",0.42,0.15,1,"outl","outlb","vss","vss","same load on both latch outputs"),
  ("Mbufl1p","p","pfet_01v8",0.84,0.15,1,"outl","outlb","vdd","vdd","same load on both latch outputs"),
  ("Mbufr1n","n","nfet_01v8",0.42,0.15,1,"outr","outrb","vss","vss","same load on both latch outputs"),
@@ -61,6 +63,15 @@ dev = [
  ("Mqbn2","n","nfet_01v8",1,0.15,1,"q","qbmid","vss","vss","series pair, 2x of minimum"),
  ("Mqbp1","p","pfet_01v8",1,0.15,1,"resetn","qb","vdd","vdd","single pull-up, light latch load"),
  ("Mqbp2","p","pfet_01v8",1,0.15,1,"q","qb","vdd","vdd","single pull-up, light latch load"),
+]
+# KICKBACK CAPACITORS
+# The strobe draws the input pair's channel charge from a and b. Taken from these capacitors
+# instead of through the swap switch in use, it cannot turn that switch's mismatch into an
+# offset that the swap does not reverse.
+# name, W, L, plus, minus, reason
+cap = [
+ ("Ca",10,10,"a","vss","200 fF takes the strobe's kickback, not the swap switch"),
+ ("Cb",10,10,"b","vss","200 fF takes the strobe's kickback, not the swap switch"),
 ]
 import sys
 out = ['v {xschem version=3.4.5 file_version=1.2}', 'G {}', 'K {}', 'V {}', 'S {}', 'E {}',
@@ -80,5 +91,14 @@ for i,d in enumerate(dev):
     for (px,py,net,rot) in [(-20,0,G,0),(20,dy,D,2),(20,-dy,S,2),(20,0,B,2)]:
         lab += 1
         out.append('C {lab_pin.sym} %d %d %d 0 {name=l%d sig_type=std_logic lab=%s}' % (x+px, y+py, rot, lab, net))
+    out.append('T {%s} %d %d 0 0 0.2 0.2 {}' % (why, x+60, y+40))
+for j,(name,W,L,plus,minus,why) in enumerate(cap):
+    i = len(dev) + j
+    x = (i % 6) * 400
+    y = (i // 6) * 300
+    out.append('C {sky130_fd_pr/cap_mim_m3_1.sym} %d %d 0 0 {name=%s model=cap_mim_m3_1 W=%g L=%g MF=1 spiceprefix=X}' % (x, y, name, W, L))
+    for (py,net) in [(-30,plus),(30,minus)]:
+        lab += 1
+        out.append('C {lab_pin.sym} %d %d 2 0 {name=l%d sig_type=std_logic lab=%s}' % (x, y+py, lab, net))
     out.append('T {%s} %d %d 0 0 0.2 0.2 {}' % (why, x+60, y+40))
 open(sys.argv[1], "w").write("\n".join(out) + "\n")

@@ -99,7 +99,20 @@ Figures are from schematic runs of the named bench.
   depending on its stored state. Fix: two-inverter buffers on each latch output before the SR latch
   (offset 0.1 to 0.85 mV, systematic, every corner).
 - **Strobe delay outside 0.5 to 1 ns.** L = 1.0 um gave 0.94 ns at tt and more at ss; L = 0.6 um went
-  below 0.5 ns at ff. Fix: L = 0.72 um (0.545 ns at ff_hot, 0.957 ns at ss_hot).
+  below 0.5 ns at ff. Fix then: L = 0.72 um. The delay chain has since gone (below).
+- **Swap left up to 22 mV of the offset unreversed (mismatch, 8 samples at tt).** The strobe pulls
+  the input pair's channel charge off its gates: a 225 mV common-mode dip on a and b that recovered
+  through the swap switch in use. The two swap states used different switches (an NMOS of 1 um near
+  its threshold and a PMOS of 2 um), and their mismatch left 0.1 to 22 mV that the swap did not
+  reverse. An ideal input source changed nothing; wider switches cut it in proportion. Fix: 200 fF
+  MIM on a and b that supplies the strobe's charge, and PMOS-only swap switches, all four open
+  while en is low. `comp`, 16 samples at tt: at most 0.094 mV.
+- **Standard PMOS swap switch of 53 kohm at ss_cold.** The body effect at a 1.0 to 1.1 V input left
+  a and b 36% unsettled 5 ns after an input step, so the threshold depended on the previous input.
+  Fix: pfet_01v8_lvt switches, 0.5 to 1.1 kohm at every corner.
+- **Strobe 0.65 ns into hold, while the outputs still settled.** With the switch fix alone it cost
+  one code in two of five mismatch samples. Fix: the strobe rises with the clock, at the end of
+  hold, and the logic registers the decision of the edge before.
 
 ## Calibration logic (th_cal) and co-simulation
 
