@@ -56,6 +56,17 @@ Figures are from schematic runs of the named bench.
   wide (swept over 40, 52 and 58 um), with hold caps of 12 x 12 um and 40 um switches to win the
   bandwidth back. The same design run then gives 1.1 (tt), 1.9 (ss_cold), 3.0 (ss_hot) and
   2.7 mV (ff_hot); what is left at ss_hot is the track bandwidth's own settling.
+- **Held memory over 4 mV on the extracted core at the hot corners.** The drawn core adds about
+  80 fF to each hold node (40 fF to vss, 15 fF to the other hold node) and 6 fF net from each
+  hold node to its own input: the ss_hot bandwidth fell from 1.50 to 1.29 GHz, and each later
+  input step reached the held value by 0.85% (a 0.28 V step moved it 2.4 mV). Hold caps of
+  12 x 10 um and 48 um switches won back 1.42 GHz; the same design run then gives 3.1 (tt), 3.2
+  (ss_cold), 4.9 (ss_hot) and 4.3 mV (ff_hot). Balancing the feedthrough in the layout (each hold
+  node routed between the other side's input tracks, 0.1 and 0.8 fF left) took 6 fF onto tp and
+  tn and raised the core's droop to 28 uV/ns, because the early pull of the input step had
+  shortened the outputs' recovery from the phi edge; it was not kept. Tops of 1.5 times the
+  current gave 5.3 mV at ss_hot and 19.3 uV/ns of droop at ff_hot; not kept. Open, with its best
+  figure in signoff/pending.
 - **Droop read during the bias loop's recovery.** With the cross devices the droop bench read
   38 uV/ns at ff_hot, both hold nodes rising together. The bench read the second hold after the
   operating point, while vbp_ref still drifted from the first clock edges, and the cross devices
