@@ -106,3 +106,80 @@ Second round
      - medium
      - V_ref from the kit PNP, independent of vdd.
      - ``dac_dc`` at 1.62 and 1.98 V; a channel run calibrated at 1.98 V and read at 1.62 V.
+
+Review of the first cut, measured
+---------------------------------
+
+The first cut was run under random mismatch (8 fixed-seed samples at tt) and with a symbol step
+just before the switch opens.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - M1
+     - On a 1 ms ramp 4 of 8 samples leave the V/R reference at 0.09 to 0.11 mA and bias_ok never
+       rises; 3 of 8 channel samples start the same way from the operating point.
+     - high
+     - No second stable state over mismatch; bias_ok thresholds that hold over mismatch.
+     - ``startup``, own rows with 16 samples (states, both ramps and the operating point).
+   * - M2
+     - Residuals of 3.7 to 22 mV after calibration: the two searches' thresholds are not of
+       opposite sign.
+     - high
+     - Find the part of the comparator's offset that the swap does not reverse, and remove it.
+     - ``comp`` swap error and ``calibration`` residual, 16 samples each.
+   * - M3
+     - The comparator bench's +-3 mV ramp finds no switching point in 6 of 8 samples.
+     - medium
+     - A range that covers the mismatch.
+     - ``comp`` under samples.
+   * - M4
+     - A held level keeps about 5% of the previous symbol's step (20 mV peak to peak at tt).
+     - high
+     - Remove the follower's drag on the hold node at its cause.
+     - isi_mv of the held-level measurement, own row at every corner.
+
+Review of the plan for mismatch, layout and model
+-------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - P1
+     - A model fed with settled comparator offsets cancels what the transistors' swap does not,
+       and passes the residual row.
+     - high
+     - Swap-state thresholds taken in situ from the transistor calibration of each sample.
+     - ``offset_mc`` with the transistor residual beside the model's (not built yet).
+   * - P2
+     - 16-sample rows, offset_mc and a model fault overrun the CPU budget.
+     - medium
+     - A CPU budget per bench; mismatch rows at tt only in CI.
+     - Measured CPU time of the sign-off run.
+   * - P3
+     - Benches that reach th_core's devices by name break once the core is extracted.
+     - high
+     - Probe labelled nets only; fixed shifts in cells that stay schematic.
+     - Every row on the extracted core.
+   * - P4
+     - A deck of one cell draws another mismatch sample than the whole channel.
+     - medium
+     - Per-sample quantities from one run of pam4_th.
+     - ``offset_mc`` (not built yet).
+   * - P5
+     - A DAC weight slip moves no row, since model and transistors move together.
+     - low
+     - A circuit fault that the equations cannot follow.
+     - The model's planted fault (not built yet).

@@ -9,8 +9,12 @@ The sampling core is an open-loop pair of nfet_01v8_lvt switches onto cap_mim_m3
 capacitors. Half-size dummy switches, shorted across the hold node and driven by the inverted
 clock, take back the switch's channel charge, as in "A switched-capacitor based track-and-hold
 amplifier suitable for PAM4 signaling in 45-nm CMOS" (El Mokdad, Salameh, Atallah; Sect. 4 and
-Sect. 5.3). Offset calibration is our own addition: a trim DAC at the buffer's outputs, a StrongARM
-comparator and two successive-approximation searches with the comparator's inputs swapped.
+Sect. 5.3). Each hold node also carries the gate of an inverted PMOS whose channel sits on the
+other side's output: as the followers settle after the opening, its charge cancels the drag of the
+follower's own gate capacitance on the held value. Offset calibration is our own addition: a trim
+DAC at the buffer's outputs, a StrongARM comparator strobed at the end of hold, behind PMOS swap
+switches and kickback capacitors, and two successive-approximation searches with the comparator's
+inputs swapped.
 
 ```
  inp ─[pad]─┐                                   ┌───────────── th_core ──────────────┐
@@ -19,7 +23,7 @@ comparator and two successive-approximation searches with the comparator's input
                100 ohm termination│     │ (phi)    └─────────────────────────────────────┘    │
                          th_dac ──┴─────┘ 7 bits + half step, PMOS current steering          │
                            ▲ trim[7:0]                                                        │
- clk ─ th_clkdrv ─ phi, phib           th_comp: swap gates, StrongARM, SR latch ◄─────────────┘
+ clk ─ th_clkdrv ─ phi, phib           th_comp: swap switches, StrongARM, SR latch ◄──────────┘
   │                                        │ comp_q           ▲ comp_en, swap
   └─ th_cal (SystemVerilog, Icarus in d_cosim) ◄── bias_ok ── th_bias: constant gm, bandgap V/R, start-up
         ▲ rst_n, cal_req         ──► cal_done, trim[7:0]
@@ -70,26 +74,30 @@ in `signoff/pending`, which CI prints.
 The project needs the tools of this machine image: `signoff` (the project's sign-off command;
 only a last line of SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed
 is on the pending list), ngspice 45 with XSPICE d_cosim and its ivlng.so, xschem, Icarus Verilog
-13, Tcl, and sky130A under `$PDK_ROOT`.
+13, Magic, Netgen and KLayout (layout, DRC and LVS), Tcl, and sky130A under `$PDK_ROOT`.
 
 ```
 make        # netlist the cells, compile the logic, run the channel at tt
 make test   # what CI runs: build, measurement and logic tests, pending list, signoff run
 ```
 
-`make runs` starts the runs kept outside the rows (headroom, supply step, power-up), whose results
-are recorded in `docs/review.md`.
+Longer runs are make targets whose results are recorded in `docs/review.md`: `make runs`
+(headroom, supply step, power-up), `make crossings` (each block's shortest bench where the ranges
+cross: ss at 1.98 V and -40 C, ff at 1.62 V and 125 C, passives high and low with tt transistors)
+and `make mismatch` (30 fixed-seed samples of the calibration, start-up and comparator benches at
+every corner). `make layout` draws the sampling core (`layout/th_core.tcl`) into `build/layout/`.
 
 ## Files
 
 | Path | Contents |
 |---|---|
 | `xschem/` | leaf cells; `th_dac.sch`, `th_bias*.sch` and `th_comp.sch` are typed out by the generator scripts beside them |
+| `layout/` | Magic Tcl script of the sampling core, and the script of its plot |
 | `spice/pam4_th.spice` | the level above: cells, wire-load estimates, logic, bridges and kit buffers |
 | `rtl/th_cal.sv` | calibration logic |
 | `tb/` | self-checking logic bench and reset test |
 | `benches/` | ngspice decks of the sign-off rows, and the held-level measurement |
 | `runs/` | decks run outside the rows, with their configuration |
-| `signoff/` | the configuration, the locked limits and the pending list |
+| `signoff/` | the configurations (the channel, kind models; the drawn core, kind analog), the locked limits and the pending list |
 | `tests/` | measurement tests and their cases, planted faults |
 | `docs/`, `doc/` | datasheet, design failures, review status, design review |
