@@ -92,6 +92,18 @@ Figures are from schematic runs of the named bench.
   with both PNPs off the two branches are plain resistors and the OTA sees no error at any current.
   Fix: the tail comes from the loop, and the loop NMOS runs at 5/4 of the OTA load density, so the
   current grows until the PNPs conduct.
+- **Second, low-current state of the V/R loop under mismatch.** On a 1 ms ramp 4 of 8 samples
+  rested at 0.09 to 0.11 mA, and 3 of 8 channel samples came up there from the operating point.
+  With equal R1 strings the two branches balance at any current while the PNPs are off, so the
+  OTA's own offset decides whether the loop leaves that region, and the start-up sense could
+  release first. Fix: branch A's R1 is 1.5 times branch B's, so that with the PNPs off its tap
+  sits far above the other by more than offset and mismatch, and only the bandgap point is an
+  equilibrium; the loop's mirror devices at L = 1 um and the OTA pair at W = 32, L = 2 um for
+  matching, with 2 pF of compensation for the larger pair (73.6 to 81.8 deg). `startup` counts
+  the loop's stable states with vn swept (one in every sample).
+- **bias_ok could rise on a stuck reference.** Its V/R sense was an I x R level read by a logic
+  gate, whose threshold is a fraction of the supply. Fix: a comparator of I x R against 0.41 V_BE from branch A, which
+  passes from 55 to 80% of the final current and never while Q1 is off.
 - **OTA out of saturation at ff_hot**, DAC step 28% high, with taps at 0.75 V_BE. Fix: taps at
   0.85 V_BE and the smaller loop-derived tail.
 - **bias_ok high at vdd = 0.9 V on a 1 ms ramp.** Fix: level senses of both currents and a supply

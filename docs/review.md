@@ -25,3 +25,6 @@ corners; the other runs are `make runs` (configuration `runs/runs.toml`) or a na
 | M4 | fixed in cause; row open at the hot corners | Cross-coupled inverted PMOS devices cancel the follower's gate-capacitance drag (`docs/failures.md`). The held-level measurement prints isi_mv (own row `held_memory`, 4 mV, every corner). Design runs of the pattern on the signal path: schematic 1.1 to 3.0 mV, extracted core 3.1 (tt), 3.2 (ss_cold), 4.9 (ss_hot) and 4.3 mV (ff_hot). What is left at the hot corners is the track settling and the switch's feedthrough; listed in `signoff/pending` with five recorded attempts. |
 | P2 | budgeted | Mismatch rows run 16 samples at tt only (`corners = ["tt"]`): `calibration` about 100 CPU-s a sample (tran step 100 ps), `comp` about 12 CPU-s. `make mismatch` runs 30 samples at all four corners outside CI. |
 | P3 | fixed | No bench reaches a th_core device by name: `channel` moves its fixed threshold shifts to the common-gate pair (th_inbuf, schematic), `ac` reads Ron x Chold from phases of labelled nets, and the benches probe `hp`, `hn`, `outp` and `outn` only. `make runs` keeps device reads (headroom) with `--schematic`. |
+| M1 | fixed | Branch A's R1 at 1.5 times branch B's removes the loop's second state; bias_ok reads I x R against a fraction of V_BE (`docs/failures.md`). Own rows on `startup` (16 samples at tt in the sign-off run): one stable state, V/R current at the end of the 1 us ramp, the 1 ms ramp and the operating point, bias_ok after each, its trip point and supply margin. The same bench with 30 samples at each of the four corners (design run with the same deck and rows): one state and a full start in all 120, bias_ok trip at 0.48 to 0.85 of the final current, supply margin 24.7 to 271 mV. |
+| Crossings | run once, two figures listed | `make crossings` (configuration `runs/runs.toml`, schematic core): startup, stability, inbuf_dc, dac_dc, comp, clkdrv, ac and droop at ss 1.98 V -40 C, ff 1.62 V 125 C, and tt with passives high and low. Every block works there: one bias state and bias_ok in every case, phase margin 75.6 to 82.3 deg, DAC range 79.4 to 80.7 mV, comparator swap error 0, bandwidth 2.02 to 2.64 GHz, S11 -16.8 dB worst. At ff, 1.62 V, 125 C the buffer gain is 0.871 (budget 0.9) and the droop 18.0 uV/ns (row 20); clock skew 26.5 to 27.0 ps (budget 20). Listed in `signoff/pending`. |
+| Mismatch | partly run | `make mismatch`: `comp` with 30 samples at each corner, swap error at most 0.125 mV (ss_cold), offsets within the +-64 mV search; `startup` with 30 samples at each corner as in M1. `calibration`: 10 of 30 samples at tt ran (residual 0.06 to 0.37 mV, cal_us 0.772 in each) before the run was stopped for time; no calibration samples at the other corners yet, listed in `signoff/pending`. |
