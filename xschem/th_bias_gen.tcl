@@ -75,8 +75,8 @@ mos nfet_01v8 4800 400 Mcs 0.42 1 1 a stcg b vss {injects current from a into b}
 mos pfet_01v8 6400 0 Mkv 8 1 2 okvr vg vdd vdd {2 units, V/R level sense}
 res 6800 0 Rkv 0.35 70.5 okvr okref vss {1.1 V at full current: Mkv needs the supply to carry it}
 res 6800 400 Rkv2 0.35 70.5 okref vss vss {0.55 V at full current, for both checks}
-res 8000 0 Rdv1 0.35 101.9 vdd vdiv vss {supply divider, 0.39 vdd}
-res 8000 400 Rdv2 0.35 66 vdiv vss vss {supply divider, trips at vdd near 1.4 V, 0.1 V above okref at 1.62 V}
+res 8000 0 Rdv1 0.35 97 vdd vdiv vss {supply divider, 0.405 vdd}
+res 8000 400 Rdv2 0.35 66 vdiv vss vss {supply divider, trips near 1.35 V: okref varies 5 % over mismatch}
 mos pfet_01v8 8400 0 Mdt 4 1 1 dtail vg vdd vdd {1 unit tail of the supply check}
 mos pfet_01v8_lvt 8800 0 Md1 2 1 1 dd1 vdiv dtail vdd {supply check pair}
 mos pfet_01v8_lvt 9200 0 Md2 2 1 1 okdd okref dtail vdd {supply check pair}
