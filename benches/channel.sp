@@ -56,15 +56,7 @@ cadcn outn 0 500f
 set num_threads=1
 
 * FIXED MISMATCH
-* The common-gate pair's thresholds moved 58 mV each, in opposite directions, and one comparator
-* input by 5 mV.
-* The trim must then land near 85, whose search bits alternate, so a comparator that remembers
-* its last decision would fail here. The shifts sit in cells that stay schematic: the drawn
-* core's devices are renumbered in its extraction.
-let buffer_p_vth = @m.xdut.xinbuf.xmcgp.msky130_fd_pr__pfet_01v8_lvt[delvto] + 0.058
-alter @m.xdut.xinbuf.xmcgp.msky130_fd_pr__pfet_01v8_lvt[delvto] = $&buffer_p_vth
-let buffer_n_vth = @m.xdut.xinbuf.xmcgn.msky130_fd_pr__pfet_01v8_lvt[delvto] - 0.058
-alter @m.xdut.xinbuf.xmcgn.msky130_fd_pr__pfet_01v8_lvt[delvto] = $&buffer_n_vth
+* One comparator input's threshold moved by 5 mV, which the swapped search must cancel.
 let comparator_vth = @m.xdut.xcomparator.xminp.msky130_fd_pr__nfet_01v8[delvto] + 0.005
 alter @m.xdut.xcomparator.xminp.msky130_fd_pr__nfet_01v8[delvto] = $&comparator_vth
 

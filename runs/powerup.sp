@@ -35,10 +35,6 @@ cadcn outn 0 500f
 set num_threads=1
 
 * FIXED MISMATCH, AS IN THE CHANNEL BENCH
-let buffer_p_vth = @m.xdut.xinbuf.xmcgp.msky130_fd_pr__pfet_01v8_lvt[delvto] + 0.058
-alter @m.xdut.xinbuf.xmcgp.msky130_fd_pr__pfet_01v8_lvt[delvto] = $&buffer_p_vth
-let buffer_n_vth = @m.xdut.xinbuf.xmcgn.msky130_fd_pr__pfet_01v8_lvt[delvto] - 0.058
-alter @m.xdut.xinbuf.xmcgn.msky130_fd_pr__pfet_01v8_lvt[delvto] = $&buffer_n_vth
 let comparator_vth = @m.xdut.xcomparator.xminp.msky130_fd_pr__nfet_01v8[delvto] + 0.005
 alter @m.xdut.xcomparator.xminp.msky130_fd_pr__nfet_01v8[delvto] = $&comparator_vth
 

@@ -11,9 +11,10 @@ At reset release, and on every `cal_req`, the block calibrates its differential 
 line idle and then raises `cal_done`. The trim code stays in force until the next calibration or
 reset.
 
-All figures on this page come from schematic netlists with junction areas and estimated wire loads,
-in the run `signoff run signoff/pam4_th.toml` of this revision unless another run is named. No
-layout is extracted yet.
+The figures on this page come from the first cut's sign-off run (schematic netlists with junction
+areas and estimated wire loads), before the sampling core was drawn and before the comparator,
+bias and core changes recorded in `docs/failures.md`. The figures of the current revision, with
+the core extracted from its layout, are in the README's results table.
 
 ## Pins
 

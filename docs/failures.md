@@ -74,6 +74,17 @@ Figures are from schematic runs of the named bench.
   23 uV/ns and a tenth hold 4.9 uV/ns. Fix: the droop bench reads the tenth hold (same 1.5 to
   4.5 ns window), where the drift is gone: 3.5 uV/ns at ff_hot, 6.0 at ss_hot.
 
+- **RLM of 0.964 at ss_cold from the channel bench's own fixed mismatch.** Once the core is
+  extracted its devices can't be shifted by name, so the channel's fixed offset moved from a
+  follower (28 mV) to the common-gate pair, 58 mV each way for a 22 mV offset. That lowers one
+  side's overdrive from 0.34 to about 0.28 V at ss_cold, and the asymmetric compression moved the
+  top level by 2.3 mV against the bottom one. Fix: the common-gate shift is taken out; the
+  comparator's 5 mV shift stays, and the calibration's evidence under mismatch is the random
+  samples of the `calibration` bench.
+- **CPU time of the sign-off run over its budget.** The channel bench takes about 25 CPU-minutes a
+  corner on the extracted core, against 8 on the schematic, and the 16 calibration samples about
+  4 each: 260 CPU-minutes in all. Open, in `signoff/pending`.
+
 ## Bias (th_bias) and trim DAC (th_dac)
 
 - **Sizes with no valid model.** nfet_01v8 L = 1 W = 4 nf = 2 aborts with "Dsub is negative", and

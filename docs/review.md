@@ -28,3 +28,4 @@ corners; the other runs are `make runs` (configuration `runs/runs.toml`) or a na
 | M1 | fixed | Branch A's R1 at 1.5 times branch B's removes the loop's second state; bias_ok reads I x R against a fraction of V_BE (`docs/failures.md`). Own rows on `startup` (16 samples at tt in the sign-off run): one stable state, V/R current at the end of the 1 us ramp, the 1 ms ramp and the operating point, bias_ok after each, its trip point and supply margin. The same bench with 30 samples at each of the four corners (design run with the same deck and rows): one state and a full start in all 120, bias_ok trip at 0.48 to 0.85 of the final current, supply margin 24.7 to 271 mV. |
 | Crossings | run once, two figures listed | `make crossings` (configuration `runs/runs.toml`, schematic core): startup, stability, inbuf_dc, dac_dc, comp, clkdrv, ac and droop at ss 1.98 V -40 C, ff 1.62 V 125 C, and tt with passives high and low. Every block works there: one bias state and bias_ok in every case, phase margin 75.6 to 82.3 deg, DAC range 79.4 to 80.7 mV, comparator swap error 0, bandwidth 2.02 to 2.64 GHz, S11 -16.8 dB worst. At ff, 1.62 V, 125 C the buffer gain is 0.871 (budget 0.9) and the droop 18.0 uV/ns (row 20); clock skew 26.5 to 27.0 ps (budget 20). Listed in `signoff/pending`. |
 | Mismatch | partly run | `make mismatch`: `comp` with 30 samples at each corner, swap error at most 0.125 mV (ss_cold), offsets within the +-64 mV search; `startup` with 30 samples at each corner as in M1. `calibration`: 10 of 30 samples at tt ran (residual 0.06 to 0.37 mV, cal_us 0.772 in each) before the run was stopped for time; no calibration samples at the other corners yet, listed in `signoff/pending`. |
+| R2 (revised) | changed | Once th_core is extracted its devices can't be shifted by name (P3). A 58 mV shift of each common-gate device, tried in their place, compressed one side at ss_cold (RLM 0.964 in the sign-off run of `make test`); 20 mV each way still gave 0.974. The channel now carries only the comparator's 5 mV shift: its ss_cold rerun gives RLM 0.978, residual 0.12 mV, trim 129. The calibration under mismatch is shown by the `calibration` bench's 16 random samples (residual 0.058 to 0.393 mV in the sign-off run). |
