@@ -115,6 +115,13 @@ Figures are from schematic runs of the named bench.
 - **bias_ok could rise on a stuck reference.** Its V/R sense was an I x R level read by a logic
   gate, whose threshold is a fraction of the supply. Fix: a comparator of I x R against 0.41 V_BE from branch A, which
   passes from 55 to 80% of the final current and never while Q1 is off.
+- **Phase margin of 60.0 deg at ff_hot, -40 C** once the loop mirrors and the OTA pair grew. Fix:
+  2 pF of compensation (32 x 32 um MIM), 73.6 deg worst.
+- **False bias_ok at vdd = 0.9 V with the V/R current at 3% (tt sample 5)** from the first V/R
+  comparator, whose output could also swing only to its tail voltage. Fix: a gain stage after it,
+  a 2:1 load and a weak pull-up, so that no current reads as not ok.
+- **Supply check margin of 45 mV at 1.62 V against 27 mV sigma** (one ss_cold sample came up only
+  at 1.59 V). Fix: the divider at 0.405 vdd; 43.7 mV worst over 30 samples at ss_cold.
 - **OTA out of saturation at ff_hot**, DAC step 28% high, with taps at 0.75 V_BE. Fix: taps at
   0.85 V_BE and the smaller loop-derived tail.
 - **bias_ok high at vdd = 0.9 V on a 1 ms ramp.** Fix: level senses of both currents and a supply
