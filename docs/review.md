@@ -1,9 +1,12 @@
 # Review findings and their status
 
-The failing cases of the two review rounds are described in `doc/design_review.rst`. This page
-gives the status of each and the run that answers it. "Sign-off run" means
-`signoff run signoff/pam4_th.toml` of this revision, on schematic netlists at the four locked
-corners; the other runs are `make runs` (configuration `runs/runs.toml`) or a named bench.
+The failing cases of the review rounds are described in `doc/design_review.rst`. This page gives
+the status of each and the run that answers it. For D1 to D8 and R1 to R5, "sign-off run" means
+the first cut's `signoff run signoff/pam4_th.toml`, on schematic netlists at the four locked
+corners; those figures predate the drawn core and the bias and comparator changes. For M1 to M4,
+P2 and P3, "sign-off run" means the `make test` run of the current revision on a clean clone, with
+th_core extracted from its layout. Other runs are `make runs`, `make crossings`, `make mismatch`
+(configuration `runs/runs.toml` or the named bench) or design runs, named where used.
 
 | ID | Status | Test or run, and what it gave |
 |---|---|---|
@@ -20,7 +23,7 @@ corners; the other runs are `make runs` (configuration `runs/runs.toml`) or a na
 | R3 | fixed, one case open | bias_ok needs the V/R current, the constant-gm current and the supply in range; `startup` prints settle_us as the later of the two currents. On a 1 ms ramp bias_ok still rises with the constant-gm current at 74 to 94% of final, since that current grows with the supply; the datasheet asks for rst_n only once vdd is in range. |
 | R4 | fixed | Handshake defined in the datasheet. `logic`: a stale cal_done after cal_req, and requests from 4 cycles before to 2 cycles after the end of a calibration. |
 | R5 | fixed | V_ref from the kit PNP. A design run of `dac_dc` at tt: step 0.62532 mV at 1.62 V and 0.62550 mV at 1.98 V. `make runs`, `supply_step` at tt: calibrated at 1.98 V, residual 0.35 mV; read again at 1.62 V with the same code, -0.61 mV. |
-| M2 | fixed | The strobe's kickback returned through the swap switch in use (cause found with an ideal input source, which changed nothing, and wider switches, which cut it in proportion). Fix in `docs/failures.md`. Sign-off run, row `comp_swap` (16 samples at tt): swap error at most 0.094 mV before the fix was carried into the sign-off run (design run); `calibration` at tt, 16 samples (design run, before the bias fix): 0.03 to 0.66 mV in every sample whose bias started. |
+| M2 | fixed | The strobe's kickback returned through the swap switch in use (cause found with an ideal input source, which changed nothing, and wider switches, which cut it in proportion). Fix in `docs/failures.md`. Sign-off run, row `comp_swap` (16 samples at tt): swap error at most 0.094 mV; rows `calibration_residual` and `calibration_mismatch_time` (16 samples at tt): 0.058 to 0.393 mV, cal_us 0.772 in every sample. |
 | M3 | fixed | `comp` bisects a static input over +-64 mV in each swap state (0.03 mV resolution), through 250 ohm and 500 fF per side: it finds the threshold in every sample. The old +-3 mV ramp found none in 13 of 16 samples. |
 | M4 | fixed in cause; row open at the hot corners | Cross-coupled inverted PMOS devices cancel the follower's gate-capacitance drag (`docs/failures.md`). The held-level measurement prints isi_mv (own row `held_memory`, 4 mV, every corner). Design runs of the pattern on the signal path: schematic 1.1 to 3.0 mV, extracted core 3.1 (tt), 3.2 (ss_cold), 4.9 (ss_hot) and 4.3 mV (ff_hot). What is left at the hot corners is the track settling and the switch's feedthrough; listed in `signoff/pending` with five recorded attempts. |
 | P2 | budgeted | Mismatch rows run 16 samples at tt only (`corners = ["tt"]`): `calibration` about 100 CPU-s a sample (tran step 100 ps), `comp` about 12 CPU-s. `make mismatch` runs 30 samples at all four corners outside CI. |
