@@ -8,10 +8,10 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 COSIM := build/cosim/th_cal_cosim.vvp
 CONFIG := signoff/pam4_th.toml
 
-.PHONY: all build netlist cosim layout channel test test-measure test-logic signoff pending runs crossings mismatch plots clean
+.PHONY: all build netlist cosim layout model channel test test-measure test-logic signoff pending runs crossings mismatch plots clean
 all: build channel
 
-build: netlist cosim layout
+build: netlist cosim layout model
 
 netlist: $(NETLISTS)
 
@@ -38,6 +38,13 @@ $(COSIM): rtl/th_cal.sv spice/th_cal_cosim.sv
 	@mkdir -p build/cosim
 	iverilog -g2012 -o $@ $^
 
+# REAL-NUMBER MODEL
+model: build/model/pam4_th_model.vvp
+
+build/model/pam4_th_model.vvp: rtl/th_cal.sv model/pam4_th_model.sv model/pam4_th_model_run.sv
+	@mkdir -p build/model
+	iverilog -g2012 -o $@ $^
+
 # CHANNEL AT THE TYPICAL CORNER
 channel: build
 	signoff sim $(CONFIG) channel --corner tt
@@ -45,8 +52,12 @@ channel: build
 # TESTS
 test: build test-measure test-logic pending signoff
 
-test-measure:
+test-measure: model
 	tclsh tests/test_pam4_levels.tcl
+	tclsh tests/test_model.tcl
+	python3 tests/test_offset_mc.py
+	python3 tests/test_model_bench.py
+	python3 tests/test_datasheet_table.py
 
 test-logic:
 	sh tb/run.sh
@@ -60,7 +71,7 @@ pending:
 	@cat signoff/pending
 
 # RUNS OUTSIDE THE ROWS
-# Longer or special runs; their results are recorded in docs/review.md.
+# Longer or special runs; their results are recorded in doc/review.md.
 RUNS := runs/runs.toml
 runs: build
 	@mkdir -p build/runs
@@ -81,15 +92,27 @@ crossings: build
 
 # MISMATCH
 # 30 fixed-seed samples of the mismatch rows at each corner, longer than CI allows.
+JOBS ?= $(shell nproc)
 mismatch: build
 	@mkdir -p build/runs
-	signoff sim $(CONFIG) calibration startup comp --samples 30 --corner tt,ss_cold,ss_hot,ff_hot --out build/runs/mismatch | tee build/runs/mismatch.log
+	signoff sim $(CONFIG) offset_mc startup comp -j $(JOBS) --samples 30 --corner tt,ss_cold,ss_hot,ff_hot --out build/runs/mismatch | tee build/runs/mismatch.log
 
 # DATASHEET PLOTS
-# From the channel runs of the last sign-off run; gnuplot comes from Debian (gnuplot-nox).
+# From the last sign-off run (build/signoff/pam4_th); gnuplot comes from Debian (gnuplot-nox), the
+# layout picture from KLayout's Python module ($(PYTHON_EXE)).
+PYTHON_EXE ?= python3
+OFFSET_RUNS := build/signoff/pam4_th/spec/offset_mc
 plots:
 	@command -v gnuplot >/dev/null || { echo "plots need gnuplot (apt-get install gnuplot-nox)"; exit 1; }
-	gnuplot docs/plots/held_levels.gp
+	for n in $$(seq 1 30); do \
+	  log=$(OFFSET_RUNS)/tt_sample_$$n/command.log; \
+	  awk -v n=$$n '$$2 == "=" {v[$$1] = $$3} END {if (!("transistor_residual_mv" in v) || !("residual_mv" in v) || !("precal_mv" in v)) exit 1; \
+	    print n, v["transistor_residual_mv"], v["residual_mv"], v["precal_mv"]}' $$log || { echo "no figures in $$log"; exit 1; }; \
+	done > build/signoff/pam4_th/offset_mc.dat
+	gnuplot doc/plots/held_levels.gp
+	gnuplot doc/plots/transfer.gp
+	gnuplot doc/plots/residual.gp
+	$(PYTHON_EXE) layout/plot_layout.py build/layout/th_core.gds doc/plots/th_core_layout.png
 
 clean:
 	rm -rf build

@@ -54,6 +54,9 @@ let hn = h / h0
 meas ac bw when hn=0.7071067811865476 fall=1
 let bw_ghz = bw / 1e9
 echo "bw_ghz = $&bw_ghz"
+* The transfer in dB against its 10 MHz value, for the datasheet's plot (make plots).
+let hn_db = 20 * log10(hn)
+wrdata transfer.txt hn_db
 let zd = (v(inp) - v(inn)) / i(vip)
 let gam = mag((zd - 100) / (zd + 100))
 let s11 = 20 * log10(gam)

@@ -3,7 +3,7 @@ Design review of the plan
 
 Two review rounds of the plan, by reading the specification and the plan alone, found the
 failing cases below. Each was worked through by hand; none was simulated in the review.
-The status of each, with the run that answers it, is in ``docs/review.md``.
+The status of each, with the run that answers it, is in ``doc/review.md``.
 
 First round
 -----------
@@ -162,7 +162,7 @@ Review of the plan for mismatch, layout and model
        and passes the residual row.
      - high
      - Swap-state thresholds taken in situ from the transistor calibration of each sample.
-     - ``offset_mc`` with the transistor residual beside the model's (not built yet).
+     - ``offset_mc`` with the transistor residual beside the model's; own row ``model_residual_agreement``.
    * - P2
      - 16-sample rows, offset_mc and a model fault overrun the CPU budget.
      - medium
@@ -177,9 +177,9 @@ Review of the plan for mismatch, layout and model
      - A deck of one cell draws another mismatch sample than the whole channel.
      - medium
      - Per-sample quantities from one run of pam4_th.
-     - ``offset_mc`` (not built yet).
+     - ``offset_mc``: one run of the whole pam4_th a sample.
    * - P5
      - A DAC weight slip moves no row, since model and transistors move together.
      - low
      - A circuit fault that the equations cannot follow.
-     - The model's planted fault (not built yet).
+     - Planted fault ``phib_wrong_stage``, caught by ``model_agreement``.

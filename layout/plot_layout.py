@@ -5,7 +5,7 @@ import klayout.lay as lay
 
 root = os.path.normpath(os.path.join(os.path.dirname(__file__), ".."))
 gds = sys.argv[1] if len(sys.argv) > 1 else os.path.join(root, "build/layout/th_core.gds")
-png = sys.argv[2] if len(sys.argv) > 2 else os.path.join(root, "docs/plots/th_core_layout.png")
+png = sys.argv[2] if len(sys.argv) > 2 else os.path.join(root, "doc/plots/th_core_layout.png")
 width = int(sys.argv[3]) if len(sys.argv) > 3 else 900
 
 # LAYERS SHOWN

@@ -5,7 +5,7 @@ set dummy_w 24;     set dummy_nf 6
 set hold_w 12;      set hold_l 10
 set follower_w 64;  set follower_nf 16; set follower_l 0.35
 set cross_w 52;     set cross_nf 13;    set cross_l 0.35
-set top_w 208;      set top_nf 104;     set top_l 0.5;  set top_unit_nf 26
+set top_w 208;      set top_nf 52;      set top_l 0.5;  set top_unit_nf 13
 set bypass_w 30;    set bypass_l 30;    set bypass_mf 2
 
 set out_dir [file normalize [file join [file dirname [info script]] .. build layout]]

@@ -57,13 +57,13 @@ C {lab_pin.sym} 420 930 2 0 {name=l74 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 870 2 0 {name=l75 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 420 900 2 0 {name=l76 sig_type=std_logic lab=outn}
 T {own well, no body effect, gm near 4 mS settles 500 fF fast} 460 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=Mtp L=0.5 W=208 nf=104 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=Mtp L=0.5 W=208 nf=52 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 1200 0 0 {name=l77 sig_type=std_logic lab=vbp_ref}
 C {lab_pin.sym} 20 1230 2 0 {name=l78 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 20 1170 2 0 {name=l79 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 1200 2 0 {name=l80 sig_type=std_logic lab=vdd}
 T {104 I_U units, 0.41 mA into 500 fF} 60 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 1200 0 0 {name=Mtn L=0.5 W=208 nf=104 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 1200 0 0 {name=Mtn L=0.5 W=208 nf=52 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 380 1200 0 0 {name=l81 sig_type=std_logic lab=vbp_ref}
 C {lab_pin.sym} 420 1230 2 0 {name=l82 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 420 1170 2 0 {name=l83 sig_type=std_logic lab=vdd}

@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Types out th_dac.sch: 255 unit sources as separate instances, one switch pair and one inverter per bit.
+# Types out th_dac.sch: per bit, 2^k unit sources as one many-finger device, one switch pair and one inverter.
 # Run from the project root: tclsh xschem/th_dac_gen.tcl
 
 source [file join [file dirname [info script]] schlib.tcl]
@@ -31,12 +31,13 @@ for {set k 0} {$k < 8} {incr k} {
   mos pfet_01v8_lvt 800 $y Mswp$k $wsw 0.35 $nf outp t${k}b cs$k vdd {lvt, 0.5 um per unit, cascodes the sources}
   mos pfet_01v8_lvt 1200 $y Mswn$k $wsw 0.35 $nf outn t$k cs$k vdd {same as the outp side}
 
-  # unit sources, one instance each so that each draws its own mismatch
-  for {set u 0} {$u < $units} {incr u} {
-    set x [expr {1600 + 400 * ($u % 32)}]
-    set yy [expr {$y + 150 * ($u / 32)}]
-    mos pfet_01v8 $x $yy Mu${k}_$u 2 0.5 1 cs$k vbp_ref vdd vdd {I_U unit, copy of the vbp_ref diode}
-  }
+  # unit sources: the bit's 2^k units as one device of 2^k fingers, 2 um each. The kit draws a
+  # device's mismatch with sigma over sqrt(W L) of all its fingers, the spread of the sum of 2^k
+  # independent units, so each bit's weight varies as the unit array's; one instance per bit
+  # instead of 255 keeps the channel and calibration runs short.
+  set x 1600
+  set wu [expr {2 * $units}]
+  mos pfet_01v8 $x [expr {$y + 150}] Mu$k $wu 0.5 $units cs$k vbp_ref vdd vdd {I_U x 2^k, copies of the vbp_ref diode}
 }
 
 save [file join [file dirname [info script]] th_dac.sch]

@@ -1,4 +1,4 @@
-pam4_th calibration: reset, the two searches with the line idle, the residual read late in hold
+pam4_th offset_mc: reset, the two searches on transistors with the line idle, each decision with the output it saw
 .include $ROOT/spice/pam4_th.spice
 
 * SUPPLY
@@ -37,14 +37,14 @@ cadcn outn 0 500f
 
 .control
 set num_threads=1
-tran 100p 850n
+tran 100p 825n
 let dout = v(outp) - v(outn)
 
 * BEFORE CALIBRATION
 * Mid-scale trim, the last hold before the logic leaves reset and sets its first trial.
 meas tran heldpre avg dout from=68.8n to=69.8n
-let precal_mv = abs(heldpre) * 1000
-echo "precal_mv = $&precal_mv"
+let precal_out_mv = heldpre * 1000
+echo "precal_out_mv = $&precal_out_mv"
 
 * SUPPLY POWER
 * Comparator idle, mid-scale trim. A bias reference resting in its low-current state shows here.
@@ -54,7 +54,7 @@ echo "supply_mw = $&supply_mw"
 
 * CALIBRATION DONE
 * A sample whose bias stays in its low state never raises cal_done: it prints neither figure.
-meas tran donemax max v(cal_done) from=20n to=850n
+meas tran donemax max v(cal_done) from=20n to=825n
 if donemax > vhalf
   meas tran tdone when v(cal_done)=$&vhalf rise=1
   let cal_us = (tdone - 20n) * 1e6
@@ -65,10 +65,10 @@ if donemax > vhalf
   let tedge = 9.93n + 10n * floor((tdone - 9.93n) / 10n)
   let tfrom = tedge + 28.8n
   let tto = tedge + 29.8n
-  if tto < 850n
+  if tto < 825n
     meas tran heldpost avg dout from=$&tfrom to=$&tto
-    let residual_mv = abs(heldpost) * 1000
-    echo "residual_mv = $&residual_mv"
+    let final_out_mv = heldpost * 1000
+    echo "final_out_mv = $&final_out_mv"
   end
 
 * TRIM CODE
@@ -83,45 +83,37 @@ if donemax > vhalf
   end
   echo "trim_code = $&code"
 
-* SWITCHING THRESHOLD OF EACH SEARCH
+* DECISIONS
 * The logic registers a decision on the rising edges 4, 8 ... 56 cycles after comp_en rose. The
-* comparator made it as the clock rose one cycle earlier, on outp - outn at the end of that hold.
-* Each search's threshold is the middle of the closest pair of held values decided either way.
+* comparator made it as the clock rose one cycle earlier, on outp - outn at the end of that hold:
+* the output is read over the last nanosecond of that hold, where the residual is read, with the
+* code in force then. One line per decision: search, step, code, output in mV, comp_q.
   meas tran tenable when v(xdut.comp_en)=$&vhalf rise=1
   let tstart = 9.93n + 10n * floor((tenable - 9.93n) / 10n)
+  echo "# search step code out_mv q" > decisions.txt
   let search = 1
   while search < 3
-    let below = -1
-    let above = 1
     let step = 1
     while step < 8
       let tdecide = tstart + 40n * (step + 7 * (search - 1))
-      let theld = tdecide - 10.2n
+      let tfrom = tdecide - 11.2n
+      let tto = tdecide - 10.2n
+      meas tran vheld avg dout from=$&tfrom to=$&tto
+      let out_mv = vheld * 1000
       let tq = tdecide - 0.05n
-      meas tran vheld find dout at=$&theld
       meas tran vq find v(xdut.comp_q) at=$&tq
-      let high = vq gt vhalf
-      if search = 2
-        let high = 1 - high
-      end
-      if high
-        if vheld < above
-          let above = vheld
+      let q = vq gt vhalf
+      let code = 0
+      let bit = 1
+      foreach node trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7
+        meas tran vtrim find v($node) at=$&tto
+        if vtrim > vhalf
+          let code = code + bit
         end
-      else
-        if vheld > below
-          let below = vheld
-        end
+        let bit = bit * 2
       end
+      echo "$&search $&step $&code $&out_mv $&q" >> decisions.txt
       let step = step + 1
-    end
-    if (below > -1) and (above < 1)
-      let threshold_mv = (below + above) / 2 * 1000
-      if search = 1
-        echo "search1_mv = $&threshold_mv"
-      else
-        echo "search2_mv = $&threshold_mv"
-      end
     end
     let search = search + 1
   end

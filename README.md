@@ -32,7 +32,7 @@ inputs swapped.
 The leaf cells are xschem schematics, the level above is the hand-written SPICE subcircuit
 `spice/pam4_th.spice`, and the calibration logic is `rtl/th_cal.sv`. In simulation the logic runs
 in Icarus through ngspice's d_cosim, behind bridges with 100 ps edges and kit standard-cell
-buffers, so every analog cell sees a real driver. The datasheet is `docs/datasheet.md`.
+buffers, so every analog cell sees a real driver. The datasheet is `doc/datasheet.md`.
 
 ## Results
 
@@ -74,7 +74,7 @@ LVS match, droop of the extracted core alone 17.6 uV/ns worst against 20), and
 
 In that run the channel bench carried a fixed threshold shift of 58 mV in each common-gate device
 (opposite directions), which compresses one side of the buffer at ss_cold and gave the RLM of
-0.964 there; the shift was taken out (`docs/failures.md`) and the channel rerun at ss_cold alone
+0.964 there; the shift was taken out (`doc/failures.md`) and the channel rerun at ss_cold alone
 with the final bench (`signoff sim signoff/pam4_th.toml channel --corner ss_cold`, extracted core):
 RLM 0.9781, eye 124.8 mV, isi_mv 3.24 mV, residual 0.12 mV, cal_us 0.772. The other corners'
 channel figures above are from the bench with the shift; they were not rerun. The comparator's fixed 5 mV shift stays. The calibration's
@@ -86,30 +86,34 @@ reasons, are listed in `signoff/pending`, which CI prints.
 The project needs the tools of this machine image: `signoff` (the project's sign-off command;
 only a last line of SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed
 is on the pending list), ngspice 45 with XSPICE d_cosim and its ivlng.so, xschem, Icarus Verilog
-13, Magic, Netgen and KLayout (layout, DRC and LVS), Tcl, and sky130A under `$PDK_ROOT`.
+13, Magic, Netgen and KLayout (layout, DRC and LVS), OpenROAD with OpenROAD-flow-scripts under
+`$FLOW_HOME` (the logic's flow), Tcl, Python 3, and sky130A under `$PDK_ROOT`.
 
 ```
-make        # netlist the cells, compile the logic, run the channel at tt
+make        # netlist the cells, draw the core, compile the logic and the model, run the channel at tt
 make test   # what CI runs: build, measurement and logic tests, pending list, signoff run
 ```
 
-Longer runs are make targets whose results are recorded in `docs/review.md`: `make runs`
+Longer runs are make targets whose results are recorded in `doc/review.md`: `make runs`
 (headroom, supply step, power-up), `make crossings` (each block's shortest bench where the ranges
 cross: ss at 1.98 V and -40 C, ff at 1.62 V and 125 C, passives high and low with tt transistors)
-and `make mismatch` (30 fixed-seed samples of the calibration, start-up and comparator benches at
-every corner). `make layout` draws the sampling core (`layout/th_core.tcl`) into `build/layout/`.
+and `make mismatch` (30 fixed-seed samples of offset_mc, start-up and comparator benches at every
+corner). `make layout` draws the sampling core (`layout/th_core.tcl`) into `build/layout/`;
+`make plots` draws the datasheet's plots from the last sign-off run (gnuplot).
 
 ## Files
 
 | Path | Contents |
 |---|---|
-| `xschem/` | leaf cells; `th_dac.sch`, `th_bias*.sch` and `th_comp.sch` are typed out by the generator scripts beside them |
+| `xschem/` | leaf cells, kept in xschem; `th_dac.sch`, a regular array, is typed out by `th_dac_gen.tcl` |
 | `layout/` | Magic Tcl script of the sampling core, and the script of its plot |
 | `spice/pam4_th.spice` | the level above: cells, wire-load estimates, logic, bridges and kit buffers |
 | `rtl/th_cal.sv` | calibration logic |
-| `tb/` | self-checking logic bench and reset test |
-| `benches/` | ngspice decks of the sign-off rows, and the held-level measurement |
+| `model/` | real-number model of pam4_th (one module per analog cell, around th_cal) and its runner |
+| `tb/` | self-checking logic bench (through the model) and reset test |
+| `flow/` | the logic through the stock OpenROAD flow on sky130hd: configuration, constraints, script |
+| `benches/` | ngspice decks of the sign-off rows, the model and offset_mc command benches, the held-level measurement |
 | `runs/` | decks run outside the rows, with their configuration |
 | `signoff/` | the configurations (the channel, kind models; the drawn core, kind analog), the locked limits and the pending list |
 | `tests/` | measurement tests and their cases, planted faults |
-| `docs/`, `doc/` | datasheet, design failures, review status, design review |
+| `doc/` | datasheet and its plots, design failures, review status, design review |

@@ -12,23 +12,23 @@ th_core extracted from its layout. Other runs are `make runs`, `make crossings`,
 |---|---|---|
 | D1 | fixed; CM budget at its edge, listed | The CG alone is biased by constant gm; the DAC and follower tops by a bandgap V/R current; the track CM by a poly ratio. Sign-off run, `channel`: track CM 0.361 V (ss_cold), 0.482 V (ss_hot), 0.487 V (tt), 0.648 V (ff_hot); ss_hot is 12 mV over the plan's 0.47 V. Sign-off run, `dac_dc` (the `dac_range` row): step 0.614 to 0.631 mV, range 78.3 to 80.5 mV, DNL under 0.005 LSB. |
 | D2 | fixed | `make runs`, `headroom`: top level held, trim 0 and 255. The follower top keeps 247 mV over Vdsat at ss_cold and 418 mV at ff, 1.62 V, 125 C; top hold level 0.618 V at ss_hot with trim 255. |
-| D3 | open, listed | `inbuf_dc` at ss_cold (design run): compression 1.98% against the 1.2% stage budget, CG Vov 0.338 V (at least 0.30 V). The channel's RLM is 0.981 at ss_cold, so the binding row holds; the stage budget does not. See `docs/failures.md`. |
+| D3 | open, listed | `inbuf_dc` at ss_cold (design run): compression 1.98% against the 1.2% stage budget, CG Vov 0.338 V (at least 0.30 V). The channel's RLM is 0.981 at ss_cold, so the binding row holds; the stage budget does not. See `doc/failures.md`. |
 | D4 | fixed | Sign-off run, `ac` at every corner and -40/27/125 C: worst 1.483 GHz at ss, 1.62 V, 125 C. That run's Ron x Chold is 44 ps against the 30 ps budget, which the other terms absorb. |
 | D5 | fixed | Poly pull-up, 410 fF MIM hold capacitors. Sign-off run, `noise` at 125 C: 58.84 to 59.30 dB, an estimate from .noise (kT/C of both hold capacitors and the buffer's noise over the track bandwidth). |
 | D6 | fixed | `startup` at every corner: bias_ok 0.14 to 0.45 us after a 1 us ramp with both currents past 99.99%. `make runs`, `powerup` at tt: bias_ok 0.137 us after the ramp, calibration done 0.88 us after rst_n. |
-| D7 | fixed | `logic`: codes x.01, x.49, x.51 and x.99 at six values, both signs, four comparator offsets, all within a half step. The fix also moved the final code to c1 + c2 + 2 (`docs/failures.md`). |
+| D7 | fixed | `logic`: codes x.01, x.49, x.51 and x.99 at six values, both signs, four comparator offsets, all within a half step. The fix also moved the final code to c1 + c2 + 2 (`doc/failures.md`). |
 | D8 | handled in the datasheet | `make runs`, `powerup` at tt: the pins settle with a time constant of about 11 us; a calibration 1 us after power-up gave code 162 against 168 at the operating point. The datasheet asks for 55 us with 100 nF. The run did not reach the settled state. |
 | R1 | fixed | A feed source in parallel with R_t. ff, 1.62 V, 125 C (design runs of `inbuf_dc` and `ac`): V_SD 0.720 V against Vdsat 0.692 V, gate 0.37 V, gain 0.87, S11 -17.0 dB, 1.96 to 2.10 GHz. The gain of 0.87 is under the 0.9 budget there: open. |
 | R2 | fixed | `channel` carries a 28 mV follower and a 5 mV comparator mismatch; the trim lands at 168 to 172 (alternating search bits) and the residual is 0.16 to 0.76 mV over the corners. A residual over 4 mV withholds cal_us, so the calibration row fails. |
 | R3 | fixed, one case open | bias_ok needs the V/R current, the constant-gm current and the supply in range; `startup` prints settle_us as the later of the two currents. On a 1 ms ramp bias_ok still rises with the constant-gm current at 74 to 94% of final, since that current grows with the supply; the datasheet asks for rst_n only once vdd is in range. |
 | R4 | fixed | Handshake defined in the datasheet. `logic`: a stale cal_done after cal_req, and requests from 4 cycles before to 2 cycles after the end of a calibration. |
 | R5 | fixed | V_ref from the kit PNP. A design run of `dac_dc` at tt: step 0.62532 mV at 1.62 V and 0.62550 mV at 1.98 V. `make runs`, `supply_step` at tt: calibrated at 1.98 V, residual 0.35 mV; read again at 1.62 V with the same code, -0.61 mV. |
-| M2 | fixed | The strobe's kickback returned through the swap switch in use (cause found with an ideal input source, which changed nothing, and wider switches, which cut it in proportion). Fix in `docs/failures.md`. Sign-off run, row `comp_swap` (16 samples at tt): swap error at most 0.094 mV; rows `calibration_residual` and `calibration_mismatch_time` (16 samples at tt): 0.058 to 0.393 mV, cal_us 0.772 in every sample. |
+| M2 | fixed | The strobe's kickback returned through the swap switch in use (cause found with an ideal input source, which changed nothing, and wider switches, which cut it in proportion). Fix in `doc/failures.md`. Sign-off run, row `comp_swap` (16 samples at tt): swap error at most 0.094 mV; rows `calibration_residual` and `calibration_mismatch_time` (16 samples at tt): 0.058 to 0.393 mV, cal_us 0.772 in every sample. |
 | M3 | fixed | `comp` bisects a static input over +-64 mV in each swap state (0.03 mV resolution), through 250 ohm and 500 fF per side: it finds the threshold in every sample. The old +-3 mV ramp found none in 13 of 16 samples. |
-| M4 | fixed in cause; row open at the hot corners | Cross-coupled inverted PMOS devices cancel the follower's gate-capacitance drag (`docs/failures.md`). The held-level measurement prints isi_mv (own row `held_memory`, 4 mV, every corner). Design runs of the pattern on the signal path: schematic 1.1 to 3.0 mV, extracted core 3.1 (tt), 3.2 (ss_cold), 4.9 (ss_hot) and 4.3 mV (ff_hot). What is left at the hot corners is the track settling and the switch's feedthrough; listed in `signoff/pending` with five recorded attempts. |
+| M4 | fixed in cause; row open at the hot corners | Cross-coupled inverted PMOS devices cancel the follower's gate-capacitance drag (`doc/failures.md`). The held-level measurement prints isi_mv (own row `held_memory`, 4 mV, every corner). Design runs of the pattern on the signal path: schematic 1.1 to 3.0 mV, extracted core 3.1 (tt), 3.2 (ss_cold), 4.9 (ss_hot) and 4.3 mV (ff_hot). What is left at the hot corners is the track settling and the switch's feedthrough; listed in `signoff/pending` with five recorded attempts. |
 | P2 | budgeted | Mismatch rows run 16 samples at tt only (`corners = ["tt"]`): `calibration` about 100 CPU-s a sample (tran step 100 ps), `comp` about 12 CPU-s. `make mismatch` runs 30 samples at all four corners outside CI. |
 | P3 | fixed | No bench reaches a th_core device by name: `channel` moves its fixed threshold shifts to the common-gate pair (th_inbuf, schematic), `ac` reads Ron x Chold from phases of labelled nets, and the benches probe `hp`, `hn`, `outp` and `outn` only. `make runs` keeps device reads (headroom) with `--schematic`. |
-| M1 | fixed | Branch A's R1 at 1.5 times branch B's removes the loop's second state; bias_ok reads I x R against a fraction of V_BE (`docs/failures.md`). Own rows on `startup` (16 samples at tt in the sign-off run): one stable state, V/R current at the end of the 1 us ramp, the 1 ms ramp and the operating point, bias_ok after each, its trip point and supply margin. The same bench with 30 samples at each of the four corners (design run with the same deck and rows): one state and a full start in all 120, bias_ok trip at 0.48 to 0.85 of the final current, supply margin 24.7 to 271 mV. |
+| M1 | fixed | Branch A's R1 at 1.5 times branch B's removes the loop's second state; bias_ok reads I x R against a fraction of V_BE (`doc/failures.md`). Own rows on `startup` (16 samples at tt in the sign-off run): one stable state, V/R current at the end of the 1 us ramp, the 1 ms ramp and the operating point, bias_ok after each, its trip point and supply margin. The same bench with 30 samples at each of the four corners (design run with the same deck and rows): one state and a full start in all 120, bias_ok trip at 0.48 to 0.85 of the final current, supply margin 24.7 to 271 mV. |
 | Crossings | run once, two figures listed | `make crossings` (configuration `runs/runs.toml`, schematic core): startup, stability, inbuf_dc, dac_dc, comp, clkdrv, ac and droop at ss 1.98 V -40 C, ff 1.62 V 125 C, and tt with passives high and low. Every block works there: one bias state and bias_ok in every case, phase margin 75.6 to 82.3 deg, DAC range 79.4 to 80.7 mV, comparator swap error 0, bandwidth 2.02 to 2.64 GHz, S11 -16.8 dB worst. At ff, 1.62 V, 125 C the buffer gain is 0.871 (budget 0.9) and the droop 18.0 uV/ns (row 20); clock skew 26.5 to 27.0 ps (budget 20). Listed in `signoff/pending`. |
 | Mismatch | partly run | `make mismatch`: `comp` with 30 samples at each corner, swap error at most 0.125 mV (ss_cold), offsets within the +-64 mV search; `startup` with 30 samples at each corner as in M1. `calibration`: 10 of 30 samples at tt ran (residual 0.06 to 0.37 mV, cal_us 0.772 in each) before the run was stopped for time; no calibration samples at the other corners yet, listed in `signoff/pending`. |
 | R2 (revised) | changed | Once th_core is extracted its devices can't be shifted by name (P3). A 58 mV shift of each common-gate device, tried in their place, compressed one side at ss_cold (RLM 0.964 in the sign-off run of `make test`); 20 mV each way still gave 0.974. The channel now carries only the comparator's 5 mV shift: its ss_cold rerun gives RLM 0.978, residual 0.12 mV, trim 129. The calibration under mismatch is shown by the `calibration` bench's 16 random samples (residual 0.058 to 0.393 mV in the sign-off run). |

@@ -81,9 +81,18 @@ Figures are from schematic runs of the named bench.
   top level by 2.3 mV against the bottom one. Fix: the common-gate shift is taken out; the
   comparator's 5 mV shift stays, and the calibration's evidence under mismatch is the random
   samples of the `calibration` bench.
-- **CPU time of the sign-off run over its budget.** The channel bench takes about 25 CPU-minutes a
+- **CPU time of the sign-off run over its budget.** The channel bench took about 25 CPU-minutes a
   corner on the extracted core, against 8 on the schematic, and the 16 calibration samples about
-  4 each: 260 CPU-minutes in all. Open, in `signoff/pending`.
+  4 each: 260 CPU-minutes in all. Cause, from ngspice's `rusage` on a 200 ns slice of the channel:
+  73% of the time went into loading the device equations, for 725 transistors, of which the
+  extraction gave 310 (each of the 104 fingers of a follower top is a device of its own there)
+  and th_dac 255 (each unit source drawn as an instance). Fix: each DAC bit's 2^k unit sources
+  are one device of 2^k fingers (the kit draws a device's mismatch with sigma over sqrt(W L) of all
+  its fingers, the spread of the sum of 2^k independent units); the follower tops are drawn with
+  4 um fingers (52 in all, from 104), and a first try with 8 um fingers shorted the top well to
+  the substrate in LVS, so it was not kept; the channel's reset moves to 20 ns and its pattern
+  starts at 0.87 us, once the calibration is done, so the run ends at 1.22 us instead of 1.9 us.
+  A channel run at tt now takes 5.1 CPU-minutes and a calibration run 1.5.
 
 ## Bias (th_bias) and trim DAC (th_dac)
 

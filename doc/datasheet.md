@@ -13,7 +13,7 @@ reset.
 
 The figures on this page come from the first cut's sign-off run (schematic netlists with junction
 areas and estimated wire loads), before the sampling core was drawn and before the comparator,
-bias and core changes recorded in `docs/failures.md`. The figures of the current revision, with
+bias and core changes recorded in `doc/failures.md`. The figures of the current revision, with
 the core extracted from its layout, are in the README's results table.
 
 ## Pins
