@@ -327,7 +327,7 @@ set top_rows $top_units
 set top_half [expr {($top_unit_nf * $top_pitch + 0.29) / 2}]
 set top_cx [expr {$top_half + 1.2}]
 set top_ring_x [expr {2 * $top_half + 2.7}]
-set top_row [expr {$out_bus_n + 3.0}]
+set top_row [expr {$out_bus_n + 2.0 + $top_wf / 2}]
 set vbp_x [expr {$top_cx + $top_half + 0.9}]
 set row_y $top_row
 set pads {}

@@ -1,32 +1,33 @@
 # pam4_th datasheet
 
-pam4_th tracks the 100 ohm differential line while `clk` is high and holds it while `clk` is low.
-The sample is taken as the switches open, one clock-driver delay (about 70 ps at tt) after `clk`
-falls. The ADC samples `outp` and `outn` during the hold phase; the held levels sit near 1.1 V
-common mode, and the differential gain from the pins to the output is close to one. At 100 MS/s and
-1 GBd the switch opens ten symbols later each period, so a pattern whose length is prime to ten is
-visited symbol by symbol in equivalent time.
+pam4_th is a differential track-and-hold on SKY130 (sky130A, 1.8 V devices) for the eye-monitor ADC
+of an automotive multi-gigabit Ethernet PHY. It tracks the 100 ohm line while `clk` is high and
+holds it while `clk` is low; the sample is taken as the switches open, one clock-driver delay
+(about 70 ps at tt) after `clk` falls. The ADC samples `outp` and `outn` during the hold phase:
+PMOS source followers near 1.1 V common mode, each for a 500 fF load. At 100 MS/s and 1 GBd the
+switch opens ten symbols later each period, so a pattern whose length is prime to ten is visited
+symbol by symbol in equivalent time.
 
-At reset release, and on every `cal_req`, the block calibrates its differential offset with the
-line idle and then raises `cal_done`. The trim code stays in force until the next calibration or
+At reset release, and on every `cal_req`, the block cancels its own differential offset with the
+line idle, then raises `cal_done`. The trim code stays in force until the next calibration or
 reset.
 
-The figures on this page come from the first cut's sign-off run (schematic netlists with junction
-areas and estimated wire loads), before the sampling core was drawn and before the comparator,
-bias and core changes recorded in `doc/failures.md`. The figures of the current revision, with
-the core extracted from its layout, are in the README's results table.
+Every figure on this page names the run that made it. "Sign-off run" is `signoff run
+signoff/pam4_th.toml` inside `make test` (CI) of revision @@REV@@ on a clean clone: the sampling core
+(th_core) is its layout's extraction (capacitance), the other cells are schematic netlists with
+junction areas and estimated wire loads, and the calibration logic is co-simulated in Icarus.
 
 ## Pins
 
 | Pin | Direction | Description |
 |---|---|---|
-| inp, inn | in | line, AC-coupled by the PHY; terminated 100 ohm differential, common mode set inside |
+| inp, inn | in | line, AC-coupled by the PHY; terminated about 100 ohm differential, common mode set inside |
 | clk | in | 100 MHz CMOS sampling clock, 50% duty; also clocks the calibration logic |
 | rst_n | in | active-low reset, asynchronous assert, synchronised release; release starts a calibration |
-| cal_req | in | a rising edge starts or restarts a calibration |
+| cal_req | in | a rising edge starts or restarts a calibration (synchronised, two flip-flops) |
 | outp, outn | out | held differential output, PMOS source followers, each for a 500 fF ADC load |
 | cal_done | out | low while a calibration runs, high when it has finished |
-| trim[7:0] | out | the trim code in force, in half steps of 0.625 mV at the buffer output |
+| trim[7:0] | out | the trim code in force, in half steps (0.625 mV at the buffer output), for read-back |
 | vdd, vss | supply | one domain, 1.62 to 1.98 V |
 
 ## Operating conditions
@@ -39,80 +40,131 @@ the core extracted from its layout, are in the README's results table.
 | Line symbol rate | | 1 | | GBd |
 | Input swing across the pins | | 400 | | mVppd |
 | Load on each output | | 500 | | fF |
+| Coupling capacitors (PHY side) | | 100 | | nF |
+
+## Use
+
+**Power-up.** Release `rst_n` only once vdd is in range. On a slow (1 ms) supply ramp `bias_ok`
+can pulse high while the bias currents are still low (at ff and 125 C near vdd = 1.0 to 1.1 V, with
+the V/R current at 0.41 to 0.44 of its final value: `startup`, design runs at every corner, listed in
+`signoff/pending`); the logic, held in reset until vdd is in range, never sees that pulse.
+
+**Coupling capacitors.** The pins' common mode settles through the PHY's coupling capacitors. In
+the power-up run (`make runs`: 1 us ramp, rst_n at its end, 100 nF, tt, first cut) the pins settled
+with a time constant of about 11 us; a calibration started 1 us after power-up gave code 162
+against 168 at the operating point. A calibration is valid only once the common mode has
+settled: release `rst_n`, or raise `cal_req`, at least 55 us (five time constants) after the supply
+is in range with 100 nF coupling capacitors, and in proportion for other values (0.55 us for each
+nF). This time comes from the measured time constant; the run did not simulate the whole 55 us.
+
+**Calibration handshake.**
+- The PHY puts the line in electrical idle before it raises `cal_req`, and keeps it idle until
+  `cal_done` rises.
+- `cal_req` stays high for at least 4 clock cycles.
+- `cal_done` falls within 3 cycles of the rising edge of `cal_req`. The PHY ignores `cal_done` for
+  4 cycles after raising `cal_req`, then waits for it to rise before it sends data again.
+- A request during a calibration restarts it. A request within the last cycles of a calibration
+  can let `cal_done` rise for one or two cycles before it falls; the 4-cycle rule hides this.
+- Reset aborts a calibration and sets the code to 128 (mid-scale).
+- A calibration takes 78 clock cycles from reset release with the bias up (0.772 us at 100 MHz),
+  at most 150 with the bias 50 cycles late.
+
+These cases are checked by the self-checking logic bench (`tb/th_cal_tb.sv`, through the
+real-number model).
 
 ## Performance
 
-Worst over the four corners (tt 1.8 V 27 C; ss 1.62 V -40 C; ss 1.62 V 125 C; ff 1.98 V 125 C)
-unless a corner is named.
+The table below is the output of `python3 doc/datasheet_table.py` on the sign-off run, pasted in.
+Least, typical and greatest are over the four locked corners (tt 1.8 V 27 C; ss 1.62 V -40 C;
+ss 1.62 V 125 C, res and cap high; ff 1.98 V 125 C, res and cap low) and, where a row asks, -40,
+27 and 125 C at each; typical is the tt value, or the median sample for a mismatch row (30 or 16
+fixed-seed samples at tt). "Kind" says whether the limit is the specification's (locked), the
+project's own, or a stretch row that gates nothing.
 
-| Parameter | Value | Limit | Where |
-|---|---|---|---|
-| Track bandwidth, line to hold node | 1.48 GHz | at least 1.2 GHz | ss, 1.62 V, 125 C |
-| Droop of a hold node | 15.8 uV/ns | at most 20 uV/ns | ff_hot |
-| Ratio of level mismatch | 0.975 | at least 0.97 | ff_hot |
-| Held eye over the PAM4 pattern | 110.4 mV at tt, 91.9 mV worst | at least 100 mV at tt, 80 mV | ff_hot |
-| Calibration time from reset release | 0.772 us (78 clock cycles) | at most 1.5 us | every corner |
-| Offset after calibration, fixed 22 mV mismatch | 0.76 mV | at most 4 mV | ff_hot |
-| Power, comparator idle | 22.3 mW | at most 30 mW | tt |
-| Hold SNR, 400 mVppd sine (a .noise estimate) | 58.8 dB | 58 dB (stretch) | ff_hot, 125 C |
-| Input S11 to 1 GHz, 200 fF pads | -15.7 dB | -10 dB (stretch) | ff_hot |
-| Bias start-up, within 5% after the ramp | 0.18 us | at most 2 us | ss_hot |
-
-The ff_hot corner draws 36.3 mW; the power limit applies at tt only. The held levels at tt are
--193.5, -64.9, 66.1 and 196.6 mV.
+@@TABLE@@
 
 ## Calibration
 
 The calibration waits for the bias (`bias_ok`, synchronised) and 16 settling cycles, then runs two
 7-bit successive-approximation searches of four clock cycles a bit. The second search swaps the
 comparator's inputs and inverts its decision, so the comparator's own offset cancels in the mean of
-the two codes. Both searches run with the DAC's half-step cell on, so that each search's code marks
-a bin whose centre is known. The final code is c1 + c2 + 2 in half steps, held at 255 at the top of
-the range. At the bottom the lowest final code is 2, which leaves 1.25 mV of the range unused.
+the two codes. Both searches run with the DAC's half-step cell on, so each search's code marks a
+bin whose centre is known. The final code is c1 + c2 + 2 in half steps, held at 255 at the top of
+the range. The comparator is strobed at the end of each hold, where the ADC reads, behind PMOS swap
+switches and kickback capacitors that present the same devices in both swap states.
 
-| Code | Offset added at the buffer output |
-|---|---|
-| 0 | -79.7 mV |
-| 128 (reset) | +0.3 mV |
-| 255 | +79.7 mV |
+One code step is 0.625 mV at the buffer output at tt (`dac_dc`, sign-off run: @@DACSTEP@@), and
+the trim range is at least @@DACRANGE@@ mV at every corner (own row `dac_range`, at least 72 mV).
+The reference of the DAC is a bandgap voltage across a poly resistor of the buffer's load type, so
+the step follows the load resistors over process and temperature.
 
-One code step is 0.625 mV at the buffer output (`dac_dc` in the sign-off run: 0.6255 mV at tt,
-0.614 to 0.631 mV over the corners). It moves 0.03% between 1.62 and 1.98 V at tt (a design run of
-`dac_dc` at both supplies), because the reference is a bandgap.
+![Offset after calibration over the mismatch samples](plots/residual.png)
 
-## Handshake with the PHY
+`offset_mc`, sign-off run, 30 fixed-seed mismatch samples at tt: the held offset before
+calibration (from the model), after calibration on transistors, and after calibration in the
+real-number model with th_cal, fed with that sample's in-situ switching thresholds and DAC
+weights. `make mismatch` ran the same bench with 30 samples at every corner (`doc/review.md`).
 
-- The PHY puts the line in electrical idle before it raises `cal_req`.
-- `cal_req` stays high for at least 4 clock cycles.
-- `cal_done` falls within 3 cycles of the rising edge of `cal_req`. The PHY ignores `cal_done` for
-  4 cycles after raising `cal_req`, then waits for it to rise before it sends data again.
-- A request during a calibration restarts it. A request within the last cycles of a calibration
-  can let `cal_done` rise for one or two cycles before it falls; the 4-cycle rule hides this.
-- Reset aborts a calibration and sets the code to 128.
-
-These cases are checked by the self-checking logic bench (`tb/th_cal_tb.sv`).
-
-## Power-up
-
-Release `rst_n` only once vdd is in range: on a slow (1 ms) ramp `bias_ok` can rise while the
-constant-gm current is still 6 to 26% under its final value, because that current grows with the
-supply up to 1.8 V.
-
-The pins' common mode settles through the PHY's coupling capacitors. In the power-up run
-(`make runs`: 1 us ramp, rst_n at its end, 100 nF coupling capacitors, tt) the pins were at 0.56 V
-when rst_n was released and at 0.67 V 1.55 us later, against 1.36 V at the operating point, which
-gives a time constant of about 11 us. That calibration finished 0.88 us after the release with
-code 162, six half steps from the code 168 that the same part reaches at its operating point.
-A calibration is therefore valid only once the common mode has settled: release `rst_n`, or raise
-`cal_req`, at least 55 us (five time constants) after the supply is in range with 100 nF coupling
-capacitors, and in proportion for other values (0.55 us for each nF). This time comes from the
-measured time constant; the run did not simulate the whole 55 us.
-
-## Held levels
+## Held levels and track transfer
 
 ![Held output against the line level](plots/held_levels.png)
 
-The held differential output at each sampling instant of the channel bench's 34 samples, against
-the line's open-circuit level, at tt, ff_hot and ss_cold (schematic, the sign-off run; `make plots`
-draws it from that run). The spread within a level is intersymbol interference from the previous
-symbols through the 1.5 to 3 GHz track bandwidth.
+The held differential output at each of the channel bench's 34 sampling instants, against the
+line's open-circuit level, at four corners (extracted core, sign-off run; corners shifted sideways
+by 12 mV for legibility). The spread within a level is the memory of earlier symbols (own row
+`held_memory`, at most 4 mV), which is missed at the hot corners (`signoff/pending`).
+
+![Track transfer](plots/transfer.png)
+
+The differential transfer from the line to the hold nodes in track, normalised at 10 MHz, at each
+corner's own temperature (`ac`, extracted core, sign-off run). The dotted line marks the 1.2 GHz
+limit.
+
+## Drawn core
+
+![th_core layout](plots/th_core_layout.png)
+
+`layout/th_core.tcl` (Magic) draws the switches and half-size dummies interleaved, the hold
+capacitors as a common-centroid array of MIM units with a ring of dummy units, the followers in
+four n-wells (ABBA, each tied to its own source) with the cross-coupled cancellation devices, and
+the follower tops beside them, inside guard rings. `signoff run signoff/th_core.toml` in the same
+CI run: DRC zero in both decks, LVS match, droop of the extracted core alone @@COREDROOP@@ uV/ns worst
+(at most 20).
+
+## Real-number model
+
+`model/pam4_th_model.sv` models each analog cell by its equation, around the unchanged
+calibration logic: the buffer's gain and compression, b(v) = G v (1 - k3 v^2), with its offset and
+a one-step track settling; the DAC as one weight per bit; the core's pedestal and the held value's
+memory of the previous symbol (alpha times its step); the followers' gain and offset; and the
+comparator's switching threshold in each swap state. The `model` bench takes every parameter from
+block simulations at the corner and compares the model's four mean held levels with a transistor
+run of the same pattern at the reset trim: @@MODELAGREE@@ (row `model_agreement`, at most 5 mV). The
+pedestal's dependence on the level (about 10 mV/V at tt) is not in the model's equations, and is
+most of that difference.
+
+## Calibration logic timing
+
+`flow/run.sh` takes th_cal through the stock OpenROAD flow on sky130hd at 100 MHz with a 5% derate
+(sign-off run, `flow` bench): @@FLOW@@. sky130hd ships no 125 C Liberty: the slow corners are timed with
+the nearest views, ss at 1.60 V and 100 C and ss at 1.60 V and -40 C (the slower of the two for
+this logic), and the fast corner with ff at 1.95 V and -40 C. Timing at a 125 C junction is not
+covered by a Liberty view; it lies 25 C beyond the hot one.
+
+## Against the published 45 nm switched-capacitor PAM4 track-and-hold
+
+"A switched-capacitor based track-and-hold amplifier suitable for PAM4 signaling in 45-nm CMOS"
+(El Mokdad, Salameh, Atallah) samples a 1 GS/s PAM4 line at 200 MS/s with an open-loop NMOS switch,
+a common-gate input buffer and source-follower output buffer, as pam4_th does. Its post-layout
+figures (Sect. 6, Table 5, typical process, 27 to 85 C; Table 6) against pam4_th's sign-off run:
+
+| | 45 nm switched capacitor (post-layout) | pam4_th (extracted core, corners) |
+|---|---|---|
+| Bandwidth | small-signal 1.25 GHz; acquisition 2.2 to 4.05 GHz | @@BW@@ |
+| Droop | 402 to 426 uV/ns | @@DROOP@@ |
+| Power | 41 to 43 mW, 1.7 V and 3.1 V supplies | @@POWER@@ |
+| Offset calibration | none reported; pedestal error 27 to 38 mV | @@CAL@@ |
+
+Two differences in kind: pam4_th holds on MIM capacitors with half-size dummy switches where the
+45 nm design holds on parasitic capacitance (hence its droop), and pam4_th trims its own offset at
+every start-up and request, which the 45 nm design does not do.
