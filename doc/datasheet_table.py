@@ -28,8 +28,16 @@ SOURCE = {
     "dac_dc": "schematic",
     "inbuf_dc": "schematic",
     "comp": "schematic",
-    "logic": "Icarus, model",
+    "logic": "Icarus",
     "flow": "OpenROAD, sky130hd",
+}
+
+
+# Figures of a bench that come from another part of its run.
+FIGURE_SOURCE = {
+    "offset_mc.transistor_residual_mv": "extracted core, logic co-simulated",
+    "offset_mc.cal_us": "extracted core, logic co-simulated",
+    "offset_mc.residual_diff_mv": "extracted core against the model",
 }
 
 
@@ -75,11 +83,12 @@ def main():
     print("|---|---|---|---|---|---|---|---|")
     for spec in rows():
         bench = spec["figure"].split(".")[0]
+        source = FIGURE_SOURCE.get(spec["figure"], SOURCE.get(bench, bench))
         kind = "stretch" if spec.get("stretch") else ("own" if spec["name"] not in locked_names() else "locked")
         found = values.get(spec["name"], [])
         name = spec["name"].replace("_", " ")
         if not found:
-            print(f"| {name} | {limit(spec)} | | | | not run | {SOURCE.get(bench, bench)} | {kind} |")
+            print(f"| {name} | {limit(spec)} | | | | not run | {source} | {kind} |")
             continue
         numbers = [v for _, v in found]
         tt = [v for where, v in found if where.split()[0] == "tt"]
@@ -91,7 +100,7 @@ def main():
         worst = worst_of(spec, found)
         print(f"| {name} | {limit(spec)} | {number(min(numbers))} | "
               f"{number(typical) if typical is not None else ''} | {number(max(numbers))} | "
-              f"{worst} | {SOURCE.get(bench, bench)} | {kind} |")
+              f"{worst} | {source} | {kind} |")
     return 0
 
 

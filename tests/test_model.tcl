@@ -4,8 +4,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases]
 set vvp [file join $root build model pam4_th_model.vvp]
-set passed 0
-set failed 0
+source [file join $root tests harness.tcl]
 
 cd $root
 file mkdir [file join $root build model]
@@ -13,27 +12,11 @@ exec iverilog -g2012 -o $vvp rtl/th_cal.sv model/pam4_th_model.sv model/pam4_th_
 
 proc run_case {name mode args} {
     global vvp cases
-    set status [catch {exec vvp -n $vvp +params=[file join $cases $name] +mode=$mode {*}$args 2>@1} output]
-    set figures [dict create]
-    foreach line [split $output "\n"] {
-        if {[regexp {^(\w+) = (\S+)$} $line -> key value]} { dict set figures $key $value }
-    }
-    return [list $status $figures $output]
-}
-
-proc check {title ok} {
-    global passed failed
-    if {$ok} { incr passed } else { incr failed; puts "FAILED: $title" }
+    return [run_command [list vvp -n $vvp +params=[file join $cases $name] +mode=$mode {*}$args]]
 }
 
 proc expect {name mode wanted} {
-    lassign [run_case $name $mode] status figures output
-    check "$name $mode runs" [expr {$status == 0}]
-    foreach {key value tolerance} $wanted {
-        set ok [expr {[dict exists $figures $key] && abs([dict get $figures $key] - $value) <= $tolerance}]
-        check "$name $mode $key = $value" $ok
-        if {!$ok} { puts $output }
-    }
+    expect_figures "$name $mode" [run_case $name $mode] $wanted
 }
 
 proc expect_seed {seed trim} {

@@ -4,32 +4,15 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 set script [file join $root benches pam4_levels.tcl]
 set cases [file join $root tests cases]
-set passed 0
-set failed 0
+source [file join $root tests harness.tcl]
 
 proc run_case {name} {
     global script cases
-    set status [catch {exec tclsh $script [file join $cases $name] 2>@1} output]
-    set figures [dict create]
-    foreach line [split $output "\n"] {
-        if {[regexp {^(\w+) = (\S+)$} $line -> key value]} { dict set figures $key $value }
-    }
-    return [list $status $figures $output]
-}
-
-proc check {title ok} {
-    global passed failed
-    if {$ok} { incr passed } else { incr failed; puts "FAILED: $title" }
+    return [run_command [list tclsh $script [file join $cases $name]]]
 }
 
 proc expect {name wanted} {
-    lassign [run_case $name] status figures output
-    check "$name runs" [expr {$status == 0}]
-    foreach {key value tolerance} $wanted {
-        set ok [expr {[dict exists $figures $key] && abs([dict get $figures $key] - $value) <= $tolerance}]
-        check "$name $key = $value" $ok
-        if {!$ok} { puts $output }
-    }
+    expect_figures $name [run_case $name] $wanted
 }
 
 proc refuse {name} {

@@ -1,6 +1,6 @@
 # Held output against the line level, channel bench at tt and ff_hot: make plots
 # Reads the held.txt of the last sign-off run; writes doc/plots/held_levels.png.
-set terminal pngcairo size 640,420 font "sans,10"
+set terminal pngcairo size 640,420 font "sans,10" noenhanced
 set output "doc/plots/held_levels.png"
 set title "Held differential output at the PAM4 symbol centres (extracted core, signoff run)"
 set xlabel "line level, open-circuit differential (mV)"

@@ -1,7 +1,7 @@
 # Residual offset after calibration over the mismatch samples of offset_mc at tt: make plots
 # Reads build/signoff/pam4_th/offset_mc.dat, which the plots target collects from the last sign-off
 # run's command logs (sample, transistor residual, model residual, before calibration, all mV).
-set terminal pngcairo size 640,420 font "sans,10"
+set terminal pngcairo size 640,420 font "sans,10" noenhanced
 set output "doc/plots/residual.png"
 set title "Offset after calibration, 30 mismatch samples at tt (extracted core, signoff run)"
 set xlabel "mismatch sample"

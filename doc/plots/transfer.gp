@@ -1,9 +1,10 @@
 # Track transfer, line to hold node, at each corner's own temperature: make plots
 # Reads the ac bench's transfer.txt of the last sign-off run (extracted core); writes doc/plots/transfer.png.
-set terminal pngcairo size 640,420 font "sans,10"
+set terminal pngcairo size 640,420 font "sans,10" noenhanced
 set output "doc/plots/transfer.png"
 set title "Track transfer, line to hold node, normalised at 10 MHz (extracted core, signoff run)"
-set xlabel "frequency (Hz)"
+set xlabel "frequency"
+set format x "%.0s %cHz"
 set ylabel "transfer (dB)"
 set logscale x
 set xrange [1e8:1e10]

@@ -32,54 +32,62 @@ inputs swapped.
 The leaf cells are xschem schematics, the level above is the hand-written SPICE subcircuit
 `spice/pam4_th.spice`, and the calibration logic is `rtl/th_cal.sv`. In simulation the logic runs
 in Icarus through ngspice's d_cosim, behind bridges with 100 ps edges and kit standard-cell
-buffers, so every analog cell sees a real driver. The datasheet is `doc/datasheet.md`.
+buffers, so every analog cell sees a real driver. A real-number SystemVerilog model
+(`model/pam4_th_model.sv`, one module per analog cell around the same th_cal) carries the logic's
+self-checking bench and the offset row: its parameters come from block simulations (`model`
+bench) or, per mismatch sample, from one transistor calibration of the whole pam4_th (`offset_mc`
+bench). The logic also goes through the stock OpenROAD flow on sky130hd (`flow/`). The datasheet
+is `doc/datasheet.md`.
 
 ## Results
 
 The sampling core (th_core) is simulated from the extraction of its drawn layout (capacitance
 only); the other cells are schematic netlists with junction areas, with estimated wire loads on
-the routes between the cells. The run is the `signoff run` of both configurations in `make test`
-of this revision (a clean clone, 2026-12-24): `signoff/th_core.toml` ends SIGNOFF PASS (DRC zero,
-LVS match, droop of the extracted core alone 17.6 uV/ns worst against 20), and
-`signoff/pam4_th.toml` at the four locked corners (tt 1.8 V 27 C; ss 1.62 V -40 C; ss 1.62 V
-125 C; ff 1.98 V 125 C) and, where the row asks, at -40, 27 and 125 C of each. Mismatch rows run
-16 fixed-seed samples at tt. "Worst" is the worst corner's or sample's figure.
+the routes between the cells. The run is `make test` (CI, `.ci/run`) on a clean clone of revision
+a50528e, 2026-12-24: `signoff/th_core.toml` ends SIGNOFF PASS (DRC zero in both decks, LVS match,
+droop of the extracted core alone 17.6 uV/ns worst against 20), and `signoff/pam4_th.toml` ends
+SIGNOFF OPEN, with one own row missed and listed (held memory). Corners are the four locked ones
+(tt 1.8 V 27 C; ss 1.62 V -40 C; ss 1.62 V 125 C; ff 1.98 V 125 C) and, where a row asks, -40, 27
+and 125 C of each; mismatch rows run 30 (offset_mc) or 16 fixed-seed samples at tt. "Worst" is the
+worst corner's or sample's figure. The datasheet (`doc/datasheet.md`) gives every row's least,
+typical and greatest value from the same run. That run took 13 minutes on 8 cores and 82
+CPU-minutes (the `user` of `time .ci/run`), against the 180 of the CI budget.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Track bandwidth, line to hold node | at least 1.2 GHz | 1.418 GHz | ss, 125 C | met, extracted core |
-| Droop of each hold node | at most 20 uV/ns | 12.04 uV/ns | ss, 125 C | met, extracted core |
-| Ratio of level mismatch | at least 0.97 | 0.9639 (0.9781 rerun) | ss_cold | missed in that run; met in the ss_cold rerun of the final bench, see below |
+| Track bandwidth, line to hold node | at least 1.2 GHz | 1.447 GHz | ss, 125 C | met, extracted core |
+| Residual offset after calibration (model with th_cal, 30 samples) | at most 4 mV | 0.554 mV | tt | met, model fed from extracted-core runs |
+| Droop of each hold node | at most 20 uV/ns | 10.52 uV/ns | ss, 125 C | met, extracted core |
+| Ratio of level mismatch | at least 0.97 | 0.9734 | ss_cold | met, extracted core, co-simulated logic |
 | Calibration time from reset | at most 1.5 us | 0.772 us | ss_cold | met, extracted core, co-simulated logic |
-| Power, comparator idle | at most 30 mW | 22.38 mW | tt | met, extracted core |
-| Held eye at tt | at least 100 mV | 119.0 mV | tt | met, extracted core, co-simulated logic |
-| Held eye, every corner | at least 80 mV | 102.8 mV | ff_hot | met, extracted core, co-simulated logic |
+| Power, comparator idle | at most 30 mW | 22.16 mW | tt | met, extracted core |
+| Model agreement, four held levels | at most 5 mV | 1.66 mV | tt | met, model against extracted core |
+| Held eye at tt | at least 100 mV | 119.5 mV | tt | met, extracted core, co-simulated logic |
+| Held eye, every corner | at least 80 mV | 103.4 mV | ff_hot | met, extracted core, co-simulated logic |
 | Bias start-up to 5% | at most 2 us | 0.270 us | ss_cold | met, schematic |
 | Bias loop phase margin | at least 60 deg | 73.6 deg | ff_hot, -40 C | met, schematic |
-| Logic bench failures | 0 | 0 | Icarus | met |
+| Logic bench failures (through the model) | 0 | 0 | Icarus | met |
 | Unknown outputs after reset | 0 | 0 | Icarus | met |
-| Hold SNR (stretch, a .noise estimate) | at least 58 dB | 59.87 dB | ff_hot, 125 C | met, extracted core |
-| Input S11 to 1 GHz (stretch) | at most -10 dB | -15.53 dB | ff_hot | met, extracted core |
-| Residual offset after calibration | at most 4 mV | | | pending: needs the real-number model |
-| Model agreement | at most 5 mV | | | pending: needs the real-number model |
-| Logic route, setup and hold slack | 0 | | | pending: flow not run yet |
-| CG pair saturation margin (own row) | at least 0 mV | 28.9 mV | ff, 1.62 V, 125 C | met, schematic |
-| Trim range (own row) | at least 72 mV | 77.48 mV | ss_hot | met, schematic |
+| Logic route violations; setup and hold slack | 0; at least 0 ns | 0; 1.27 ns; 0.14 ns | OpenROAD, sky130hd, slow and fast | met (no 125 C Liberty: see the datasheet) |
+| Offset before calibration (stretch, 30 samples) | at most 80 mV | 24.2 mV | tt | met, model |
+| Hold SNR (stretch, a .noise estimate) | at least 58 dB | 59.79 dB | ff_hot, 125 C | met, extracted core |
+| Input S11 to 1 GHz (stretch) | at most -10 dB | -15.55 dB | ff_hot | met, extracted core |
+| CG pair saturation margin (own row) | at least 0 mV | 29.4 mV | ff, 1.62 V, 125 C | met, schematic |
+| Trim range (own row) | at least 72 mV | 78.67 mV | ss_hot | met, schematic |
 | Comparator idle power (own row) | at most 10 uW | 2.86 uW | ff_hot | met, schematic |
-| Held memory, isi_mv (own row) | at most 4 mV | 4.74 mV | ss_hot | missed, listed in `signoff/pending` |
+| Held memory, isi_mv (own row) | at most 4 mV | 4.51 mV | ss_hot (ff_hot 4.06) | missed, listed in `signoff/pending` |
 | Swap error of the comparator, 16 samples (own row) | at most 1 mV | 0.094 mV | tt | met, schematic |
-| Residual after calibration, 16 samples (own row) | at most 4 mV | 0.393 mV | tt | met, extracted core, co-simulated logic |
-| Calibration time, 16 samples (own row) | at most 1.5 us | 0.772 us | tt | met, extracted core, co-simulated logic |
-| V/R reference: one stable state, full start, bias_ok, 16 samples (own rows) | see `signoff/pam4_th.toml` | 1 state; 1.000 of final; bias_ok in every start; trip 0.60 to 0.74; supply margin 118 mV | tt | met, schematic |
+| Transistor residual after calibration, 30 samples (own row) | at most 4 mV | 0.528 mV | tt | met, extracted core, co-simulated logic |
+| Transistor against model after calibration, 30 samples (own row) | at most 1 mV | 0.149 mV | tt | met |
+| Calibration time, 30 samples (own row) | at most 1.5 us | 0.772 us | tt | met, extracted core, co-simulated logic |
+| V/R reference: one stable state, full start, bias_ok, 16 samples (own rows) | see `signoff/pam4_th.toml` | 1 state; 1.000 of final; bias_ok in every start; trip 0.60 to 0.74; supply margin 139 mV | tt | met, schematic |
 
-In that run the channel bench carried a fixed threshold shift of 58 mV in each common-gate device
-(opposite directions), which compresses one side of the buffer at ss_cold and gave the RLM of
-0.964 there; the shift was taken out (`doc/failures.md`) and the channel rerun at ss_cold alone
-with the final bench (`signoff sim signoff/pam4_th.toml channel --corner ss_cold`, extracted core):
-RLM 0.9781, eye 124.8 mV, isi_mv 3.24 mV, residual 0.12 mV, cal_us 0.772. The other corners'
-channel figures above are from the bench with the shift; they were not rerun. The comparator's fixed 5 mV shift stays. The calibration's
-evidence under mismatch is the `calibration` bench's random samples. Open items, with their
-reasons, are listed in `signoff/pending`, which CI prints.
+The planted faults, each rerun in that run and each caught: `switch_narrow` (switches a third of
+their width, in schematic and layout: `track_bw`), `phib_wrong_stage` (the dummies' clock taken
+from the wrong inverter: `model_agreement`), `swap_not_inverted` (logic: `logic_bench`), and
+`cross_gate_swapped` on the drawn core (LVS). `make mismatch` (30 samples at every corner,
+`doc/review.md`) met every mismatch row at every corner: the transistor residual at most 1.03 mV
+over 120 samples. Open items, with their reasons, are listed in `signoff/pending`, which CI prints.
 
 ## Build and test
 

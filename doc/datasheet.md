@@ -13,7 +13,7 @@ line idle, then raises `cal_done`. The trim code stays in force until the next c
 reset.
 
 Every figure on this page names the run that made it. "Sign-off run" is `signoff run
-signoff/pam4_th.toml` inside `make test` (CI) of revision @@REV@@ on a clean clone: the sampling core
+signoff/pam4_th.toml` inside `make test` (CI) of revision a50528e (2026-12-24) on a clean clone: the sampling core
 (th_core) is its layout's extraction (capacitance), the other cells are schematic netlists with
 junction areas and estimated wire loads, and the calibration logic is co-simulated in Icarus.
 
@@ -81,7 +81,47 @@ ss 1.62 V 125 C, res and cap high; ff 1.98 V 125 C, res and cap low) and, where 
 fixed-seed samples at tt). "Kind" says whether the limit is the specification's (locked), the
 project's own, or a stretch row that gates nothing.
 
-@@TABLE@@
+| Row | Limit | Least | Typical | Greatest | Worst at | Simulated | Kind |
+|---|---|---|---|---|---|---|---|
+| track bw | ≥ 1.2 GHz | 1.447 | 2.028 | 2.64 | ss_cold temp=125 | extracted core | locked |
+| offset residual | ≤ 4 mV | 0.001487 | 0.132 | 0.5539 | tt sample 25 | model with th_cal, from extracted-core runs | locked |
+| droop | ≤ 20 uV/ns | 3.72 | 3.72 | 10.52 | ss_cold temp=125 | extracted core | locked |
+| rlm | ≥ 0.97 | 0.9734 | 0.9841 | 0.9841 | ss_cold | extracted core, logic co-simulated | locked |
+| cal time | ≤ 1.5 us | 0.7721 | 0.7722 | 0.7722 | ss_cold | extracted core, logic co-simulated | locked |
+| power | ≤ 30 mW | 22.16 | 22.16 | 22.16 | tt | extracted core, logic co-simulated | locked |
+| model agreement | ≤ 5 mV | 1.156 | 1.658 | 1.658 | tt | model against extracted core | locked |
+| offset before cal | ≤ 80 mV | 0.5386 | 8.543 | 24.23 | tt sample 18 | model with th_cal, from extracted-core runs | stretch |
+| hold snr | ≥ 58 dB | 59.79 | 59.8 | 59.93 | ff_hot temp=125 | extracted core | stretch |
+| s11 | ≤ -10 dB | -19.61 | -19.61 | -15.55 | ff_hot | extracted core | stretch |
+| function tt | ≥ 100 mV | 119.5 | 119.5 | 119.5 | tt | extracted core, logic co-simulated | locked |
+| function | ≥ 80 mV | 103.4 | 119.5 | 124.5 | ff_hot | extracted core, logic co-simulated | locked |
+| stability | ≥ 60 deg | 73.6 | 78.27 | 81.83 | ff_hot temp=-40 | schematic | locked |
+| startup | ≤ 2 us | 0 | 0.0624 | 0.2703 | ss_cold | schematic | locked |
+| logic bench | ≤ 0 | 0 | 0 | 0 | tt | Icarus | locked |
+| logic reset | ≤ 0 | 0 | 0 | 0 | tt | Icarus | locked |
+| logic route | ≤ 0 | 0 | 0 | 0 | tt | OpenROAD, sky130hd | locked |
+| logic setup | ≥ 0 ns | 1.274 | 1.274 | 1.274 | tt | OpenROAD, sky130hd | locked |
+| logic hold | ≥ 0 ns | 0.1401 | 0.1401 | 0.1401 | tt | OpenROAD, sky130hd | locked |
+| cg saturation | ≥ 0 mV | 29.44 | 532.8 | 821.4 | ff_hot vdd=1.62 | schematic | own |
+| dac range | ≥ 72 mV | 78.67 | 80.14 | 80.14 | ss_hot | schematic | own |
+| comp idle | ≤ 10 uW | 0.01294 | 0.019 | 2.861 | ff_hot | schematic | own |
+| held memory | ≤ 4 mV | 2.981 | 2.981 | 4.508 | ss_hot | extracted core, logic co-simulated | own |
+| comp swap | ≤ 1 mV | 0 | 0.03125 | 0.09375 | tt sample 5 | schematic | own |
+| calibration residual | ≤ 4 mV | 0.000637 | 0.1952 | 0.5281 | tt sample 21 | extracted core, logic co-simulated | own |
+| model residual agreement | ≤ 1 mV | 0.001932 | 0.08071 | 0.1495 | tt sample 11 | extracted core against the model | own |
+| calibration mismatch time | ≤ 1.5 us | 0.7722 | 0.7722 | 0.7722 | tt sample 6 | extracted core, logic co-simulated | own |
+| bias states | ≥ 1 and ≤ 1 | 1 | 1 | 1 | tt sample 1 | schematic | own |
+| bias start | ≥ 0.95 | 1 | 1 | 1 | tt sample 7 | schematic | own |
+| bias ok start | ≤ 0 | 0 | 0 | 0 | tt sample 1 | schematic | own |
+| bias ok trip | ≥ 0.4 and ≤ 0.9 | 0.598 | 0.6729 | 0.7429 | tt sample 8 | schematic | own |
+| bias ok supply | ≥ 20 mV | 138.8 | 174.6 | 234.3 | tt sample 9 | schematic | own |
+
+Rows of this run beyond the table: power at the other corners 13.4 mW (ss_cold), 16.9 mW (ss_hot)
+and 36.1 mW (ff_hot), where the specification sets no limit; held levels at tt -184.95, -61.45,
+62.30 and 184.46 mV; `held_memory` is missed at ss_hot (4.51 mV) and ff_hot (4.06 mV), listed in
+`signoff/pending`: about 0.2 mV of each is the coupling capacitors' drift under the 17-symbol
+pattern's mean from one round of the pattern to the next, and within one round the spread is 4.31
+and 3.84 mV.
 
 ## Calibration
 
@@ -93,8 +133,8 @@ bin whose centre is known. The final code is c1 + c2 + 2 in half steps, held at 
 the range. The comparator is strobed at the end of each hold, where the ADC reads, behind PMOS swap
 switches and kickback capacitors that present the same devices in both swap states.
 
-One code step is 0.625 mV at the buffer output at tt (`dac_dc`, sign-off run: @@DACSTEP@@), and
-the trim range is at least @@DACRANGE@@ mV at every corner (own row `dac_range`, at least 72 mV).
+One code step is 0.625 mV at the buffer output at tt (`dac_dc`, sign-off run: 0.6256 mV at tt, 0.617 to 0.629 mV over the corners, DNL at most 0.065 LSB without mismatch), and
+the trim range is at least 78.7 mV at every corner (own row `dac_range`, at least 72 mV).
 The reference of the DAC is a bandgap voltage across a poly resistor of the buffer's load type, so
 the step follows the load resistors over process and temperature.
 
@@ -110,8 +150,8 @@ weights. `make mismatch` ran the same bench with 30 samples at every corner (`do
 ![Held output against the line level](plots/held_levels.png)
 
 The held differential output at each of the channel bench's 34 sampling instants, against the
-line's open-circuit level, at four corners (extracted core, sign-off run; corners shifted sideways
-by 12 mV for legibility). The spread within a level is the memory of earlier symbols (own row
+line's open-circuit level, at four corners (extracted core, sign-off run; three corners shifted
+sideways by 12 or 24 mV for legibility). The spread within a level is the memory of earlier symbols (own row
 `held_memory`, at most 4 mV), which is missed at the hot corners (`signoff/pending`).
 
 ![Track transfer](plots/transfer.png)
@@ -128,7 +168,7 @@ limit.
 capacitors as a common-centroid array of MIM units with a ring of dummy units, the followers in
 four n-wells (ABBA, each tied to its own source) with the cross-coupled cancellation devices, and
 the follower tops beside them, inside guard rings. `signoff run signoff/th_core.toml` in the same
-CI run: DRC zero in both decks, LVS match, droop of the extracted core alone @@COREDROOP@@ uV/ns worst
+CI run: DRC zero in both decks, LVS match, droop of the extracted core alone 17.6 uV/ns worst
 (at most 20).
 
 ## Real-number model
@@ -139,14 +179,14 @@ a one-step track settling; the DAC as one weight per bit; the core's pedestal an
 memory of the previous symbol (alpha times its step); the followers' gain and offset; and the
 comparator's switching threshold in each swap state. The `model` bench takes every parameter from
 block simulations at the corner and compares the model's four mean held levels with a transistor
-run of the same pattern at the reset trim: @@MODELAGREE@@ (row `model_agreement`, at most 5 mV). The
+run of the same pattern at the reset trim: 1.66 mV at tt, 1.31 at ss_cold, 1.16 at ss_hot and 1.26 at ff_hot in the sign-off run (row `model_agreement`, at most 5 mV). The
 pedestal's dependence on the level (about 10 mV/V at tt) is not in the model's equations, and is
 most of that difference.
 
 ## Calibration logic timing
 
 `flow/run.sh` takes th_cal through the stock OpenROAD flow on sky130hd at 100 MHz with a 5% derate
-(sign-off run, `flow` bench): @@FLOW@@. sky130hd ships no 125 C Liberty: the slow corners are timed with
+(sign-off run, `flow` bench): no route violation, worst setup slack 1.27 ns (ss, -40 C, on the bound of the asynchronous inputs into their first synchroniser stage; 2.31 ns flop to flop in a design run of the same flow), worst hold slack 0.14 ns (ff, on the release of the internal reset). sky130hd ships no 125 C Liberty: the slow corners are timed with
 the nearest views, ss at 1.60 V and 100 C and ss at 1.60 V and -40 C (the slower of the two for
 this logic), and the fast corner with ff at 1.95 V and -40 C. Timing at a 125 C junction is not
 covered by a Liberty view; it lies 25 C beyond the hot one.
@@ -160,10 +200,10 @@ figures (Sect. 6, Table 5, typical process, 27 to 85 C; Table 6) against pam4_th
 
 | | 45 nm switched capacitor (post-layout) | pam4_th (extracted core, corners) |
 |---|---|---|
-| Bandwidth | small-signal 1.25 GHz; acquisition 2.2 to 4.05 GHz | @@BW@@ |
-| Droop | 402 to 426 uV/ns | @@DROOP@@ |
-| Power | 41 to 43 mW, 1.7 V and 3.1 V supplies | @@POWER@@ |
-| Offset calibration | none reported; pedestal error 27 to 38 mV | @@CAL@@ |
+| Bandwidth | small-signal 1.25 GHz; acquisition 2.2 to 4.05 GHz | track bandwidth (small signal, line to hold node) 1.45 to 2.64 GHz over the corners and -40 to 125 C |
+| Droop | 402 to 426 uV/ns | 3.7 to 10.5 uV/ns at 125 C; the core alone 17.6 uV/ns worst |
+| Power | 41 to 43 mW, 1.7 V and 3.1 V supplies | 22.2 mW at tt (comparator idle), 36.1 mW at ff 1.98 V 125 C, one 1.8 V supply |
+| Offset calibration | none reported; pedestal error 27 to 38 mV | two swapped searches at every start-up and request, 0.772 us; 0.55 mV worst left over 30 mismatch samples at tt (model), 1.03 mV over 120 at all corners on transistors (`make mismatch`) |
 
 Two differences in kind: pam4_th holds on MIM capacitors with half-size dummy switches where the
 45 nm design holds on parasitic capacitance (hence its droop), and pam4_th trims its own offset at

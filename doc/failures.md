@@ -175,3 +175,22 @@ Figures are from schematic runs of the named bench.
 - **Calibration twice as fast at ss corners (0.38 us).** The bridge's 0.78/0.82 V band let a slow
   clock edge read 0, x, 1, which Icarus took as two rising edges. Fix: one threshold at vdd/2, and
   the clock reaches the bridge through a kit buffer.
+
+## Real-number model and its benches
+
+- **Model and transistors 1.03 mV apart after calibration (offset_mc, tt sample 16).** offset_mc
+  first fitted the output against the code as a straight line through the trial outputs. In that
+  sample the DAC's mid-scale carry is 2 mV short (the outputs at codes 125 and 129 differ by
+  0.19 mV instead of about 1.9 mV), the line's rms error was 0.62 mV, and the model's searches
+  ended one code from the transistors'. Fix: one weight a bit, least squares over the trial outputs
+  with a weak pull towards the line's weights for a bit that the trials leave open; the same
+  sample is then 0.08 mV apart, and 0.19 mV is the worst of 120 (`make mismatch`).
+- **Model bench: the operating point held trim 0.** d_cosim drives the logic's outputs only once
+  the transient starts, so the operating point sees trim 0, and the 100 nF coupling capacitors keep
+  that state's pin offset for their 10 us time constant. A bench switch that forced the trim's top
+  bit through the operating point was tried and dropped, since it stands between the logic and the
+  DAC. Fix: the operating point holds both pins at their own common mode (`.ic`, from the DC
+  deck's pin_cm_v), so the capacitors start with no differential charge.
+- **Model bench: every DC point fell back to gmin stepping on the extracted core**, and a sweep of
+  all 256 codes took 336 s at ss_cold. Fix: a 1e12 ohm shunt option and tighter tolerances in the
+  DC deck, and nine trim points that each flip one bit instead of the full sweep.
