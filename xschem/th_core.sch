@@ -18,13 +18,13 @@ C {lab_pin.sym} -20 0 0 0 {name=l49 sig_type=std_logic lab=phi}
 C {lab_pin.sym} 20 -30 2 0 {name=l50 sig_type=std_logic lab=tp}
 C {lab_pin.sym} 20 30 2 0 {name=l51 sig_type=std_logic lab=hp}
 C {lab_pin.sym} 20 0 2 0 {name=l52 sig_type=std_logic lab=vss}
-T {40 um, Ron near 27 ohm at tt, sized with the cross devices for bandwidth at ss hot} 60 40 0 0 0.2 0.2 {}
+T {48 um, Ron about 23 ohm at tt (27 ohm at 40 um, scaled), sized with the cross devices for bandwidth at ss hot} 60 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 0 0 0 {name=Mswn L=0.15 W=48 nf=12 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 380 0 0 0 {name=l53 sig_type=std_logic lab=phi}
 C {lab_pin.sym} 420 -30 2 0 {name=l54 sig_type=std_logic lab=tn}
 C {lab_pin.sym} 420 30 2 0 {name=l55 sig_type=std_logic lab=hn}
 C {lab_pin.sym} 420 0 2 0 {name=l56 sig_type=std_logic lab=vss}
-T {40 um, Ron near 27 ohm at tt, sized with the cross devices for bandwidth at ss hot} 460 40 0 0 0.2 0.2 {}
+T {48 um, Ron about 23 ohm at tt (27 ohm at 40 um, scaled), sized with the cross devices for bandwidth at ss hot} 460 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 300 0 0 {name=Mdp L=0.15 W=24 nf=6 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -20 300 0 0 {name=l57 sig_type=std_logic lab=phib}
 C {lab_pin.sym} 20 270 2 0 {name=l58 sig_type=std_logic lab=hp}
@@ -62,13 +62,13 @@ C {lab_pin.sym} -20 1200 0 0 {name=l77 sig_type=std_logic lab=vbp_ref}
 C {lab_pin.sym} 20 1230 2 0 {name=l78 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 20 1170 2 0 {name=l79 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 1200 2 0 {name=l80 sig_type=std_logic lab=vdd}
-T {104 I_U units, 0.41 mA into 500 fF} 60 1240 0 0 0.2 0.2 {}
+T {104 I_U units of 2 um, drawn as 52 fingers of 4 um; 0.41 mA into 500 fF} 60 1240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 1200 0 0 {name=Mtn L=0.5 W=208 nf=52 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 380 1200 0 0 {name=l81 sig_type=std_logic lab=vbp_ref}
 C {lab_pin.sym} 420 1230 2 0 {name=l82 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 420 1170 2 0 {name=l83 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 420 1200 2 0 {name=l84 sig_type=std_logic lab=vdd}
-T {104 I_U units, 0.41 mA into 500 fF} 460 1240 0 0 0.2 0.2 {}
+T {104 I_U units of 2 um, drawn as 52 fingers of 4 um; 0.41 mA into 500 fF} 460 1240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 600 0 0 {name=Cbyp model=cap_mim_m3_1 W=30 L=30 MF=2 spiceprefix=X}
 C {lab_pin.sym} 800 570 2 0 {name=l201 sig_type=std_logic lab=vbp_ref}
 C {lab_pin.sym} 800 630 2 0 {name=l202 sig_type=std_logic lab=vdd}
