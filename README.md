@@ -44,14 +44,15 @@ is `doc/datasheet.md`.
 The sampling core (th_core) is simulated from the extraction of its drawn layout (capacitance
 only); the other cells are schematic netlists with junction areas, with estimated wire loads on
 the routes between the cells. The run is `make test` (CI, `.ci/run`) on a clean clone of revision
-a50528e, 2026-12-24: `signoff/th_core.toml` ends SIGNOFF PASS (DRC zero in both decks, LVS match,
+a50528e, 2026-12-24, repeated on f067042 (notes and the switch fault's patch context only) with
+every figure identical: `signoff/th_core.toml` ends SIGNOFF PASS (DRC zero in both decks, LVS match,
 droop of the extracted core alone 17.6 uV/ns worst against 20), and `signoff/pam4_th.toml` ends
 SIGNOFF OPEN, with one own row missed and listed (held memory). Corners are the four locked ones
 (tt 1.8 V 27 C; ss 1.62 V -40 C; ss 1.62 V 125 C; ff 1.98 V 125 C) and, where a row asks, -40, 27
 and 125 C of each; mismatch rows run 30 (offset_mc) or 16 fixed-seed samples at tt. "Worst" is the
 worst corner's or sample's figure. The datasheet (`doc/datasheet.md`) gives every row's least,
-typical and greatest value from the same run. That run took 13 minutes on 8 cores and 82
-CPU-minutes (the `user` of `time .ci/run`), against the 180 of the CI budget.
+typical and greatest value from the same run. The two runs took 13 and 17 minutes on 8 cores
+and 82 and 109 CPU-minutes (the `user` of `time .ci/run`), against the 180 of the CI budget.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|

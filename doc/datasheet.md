@@ -13,7 +13,7 @@ line idle, then raises `cal_done`. The trim code stays in force until the next c
 reset.
 
 Every figure on this page names the run that made it. "Sign-off run" is `signoff run
-signoff/pam4_th.toml` inside `make test` (CI) of revision a50528e (2026-12-24) on a clean clone: the sampling core
+signoff/pam4_th.toml` inside `make test` (CI) of revision a50528e (2026-12-24) on a clean clone, repeated on f067042 with identical figures: the sampling core
 (th_core) is its layout's extraction (capacitance), the other cells are schematic netlists with
 junction areas and estimated wire loads, and the calibration logic is co-simulated in Icarus.
 
