@@ -8,7 +8,9 @@
 //   output      out = follower_gain * h + follower_offset
 //   comparator  strobed as clk rises: swap low q = out + n > comp_threshold0,
 //               swap high q = out + n < comp_threshold1
-// v_now is the line when clk falls, v_prev the line one symbol (1 ns) earlier. The parameters come
+// v_now is the line when clk falls, v_prev the line one symbol (1 ns) earlier, each as half the
+// open-circuit differential of the 100 ohm source (the pin voltage into a matched load: +-200 mV at
+// the top PAM4 level); the IP's own input resistance is folded into buf_gain. The parameters come
 // from block simulations (benches/model.py) or from one transistor run (benches/offset_mc.py).
 `timescale 1ns/1ps
 
@@ -163,7 +165,7 @@ module pam4_th_model (
     input  logic       rst_n,
     input  logic       cal_req,
     input  logic       vdd_up,         // supply present: th_bias starts when it rises
-    input  real        v_in,           // inp - inn, V
+    input  real        v_in,           // line: half the open-circuit differential, V
     output real        v_out,          // outp - outn, V
     output logic       cal_done,
     output logic [7:0] trim
