@@ -4,7 +4,8 @@ set switch_w 48;    set switch_nf 12;   set switch_l 0.15
 set dummy_w 24;     set dummy_nf 6
 set hold_w 12;      set hold_l 10
 set follower_w 64;  set follower_nf 16; set follower_l 0.35
-set cross_w 52;     set cross_nf 13;    set cross_l 0.35
+set cross_w 48;     set cross_nf 12;    set cross_l 0.35
+set cancel_l 2.4   ;# strip length of the feedthrough cancellation, set by extraction
 set top_w 208;      set top_nf 52;      set top_l 0.5;  set top_unit_nf 13
 set bypass_w 30;    set bypass_l 30;    set bypass_mf 2
 
@@ -166,7 +167,8 @@ set nmos_ring_x [expr {$side_x + 1.45}]
 set nmos_x [expr {-$pitch_x}]
 set nmos_ring_top [expr {-$sheet_y - 1.6}]
 set dummy_row [expr {$nmos_ring_top - $dummy_wf / 2 - 1.2}]
-set switch_row [expr {$dummy_row - $switch_wf / 2 - $dummy_wf / 2 - 1.4}]
+set cancel_row [expr {$dummy_row - $dummy_wf / 2 - 1.21 - $cancel_l / 2}]
+set switch_row [expr {$cancel_row - $cancel_l / 2 - 1.21 - $switch_wf / 2}]
 set nmos_ring_bottom [expr {$switch_row - $switch_wf / 2 - 1.2}]
 
 proc nmos_row {cell u units wf yc pattern tracks} {
@@ -201,9 +203,36 @@ set dummy_tracks {Pinner 0.5 Ninner -0.5 Pouter 0.5 Nouter -0.5}
 nmos_row $switch_cell $switch_u $switch_units $switch_wf $switch_row {P N N P} $switch_tracks
 nmos_row $dummy_cell $dummy_u $dummy_units $dummy_wf $dummy_row {P N N P} $dummy_tracks
 
+# FEEDTHROUGH CANCELLATION
+# The switch's source and drain strips couple each hold node to its own input, and the off
+# switch passes a step of the line to the held value through them. A row of the same strips,
+# with no diffusion or gate, couples each hold node to the other input by as much: a unit above
+# each switch unit, its inner strip on that unit's hold node and its outer strips on the other
+# side's input. Both couplings are sidewalls of the same layers at the same spacing, so they
+# track each other; cancel_l trims the sum against the extraction.
+proc strip_row {units yc length pattern tracks} {
+    global unit_pitch nmos_pitch nmos_x
+    set first [expr {$nmos_x - ($units - 1) / 2.0 * $unit_pitch}]
+    set half [expr {$length / 2.0}]
+    for {set i 0} {$i < $units} {incr i} {
+        set x [expr {$first + $i * $unit_pitch}]
+        set side [lindex $pattern [expr {$i % 4}]]
+        foreach {strip net} {-1 outer 0 inner 1 outer} {
+            set strip_x [expr {$x + $strip * $nmos_pitch}]
+            rect li [expr {$strip_x-0.085}] [expr {$yc-$half-0.08}] [expr {$strip_x+0.085}] [expr {$yc+$half+0.08}]
+            rect mcon [expr {$strip_x-0.085}] [expr {$yc-$half}] [expr {$strip_x+0.085}] [expr {$yc+$half}]
+            rect m1 [expr {$strip_x-0.115}] [expr {$yc-$half-0.06}] [expr {$strip_x+0.115}] [expr {$yc+$half+0.06}]
+            via1 $strip_x [expr {$yc + [dict get $tracks $side$net]}]
+        }
+    }
+}
+set cancel_tracks {Pinner 1.05 Pouter 0.35 Ninner -1.05 Nouter -0.35}
+strip_row $switch_units $cancel_row $cancel_l {P N N P} $cancel_tracks
+
 # TRACKS
 set input_x [expr {$side_x + 0.95}]
 foreach {net y} [list hp [expr {$switch_row+1.3}] tn [expr {$switch_row+0.5}] tp [expr {$switch_row-0.5}] hn [expr {$switch_row-1.3}] \
+        hp [expr {$cancel_row+1.05}] tn [expr {$cancel_row+0.35}] tp [expr {$cancel_row-0.35}] hn [expr {$cancel_row-1.05}] \
         hp [expr {$dummy_row+0.5}] hn [expr {$dummy_row-0.5}]] {
     set x [dict get [list hp [expr {$nmos_x-$side_x}] hn [expr {$nmos_x+$side_x}] tp [expr {$nmos_x-$input_x}] tn [expr {$nmos_x+$input_x}]] $net]
     rect m2 [expr {$nmos_x-$input_x-0.2}] [expr {$y-0.15}] [expr {$nmos_x+$input_x+0.2}] [expr {$y+0.15}]
@@ -231,8 +260,8 @@ strap m2 0.3 $phib_x $dummy_top $phib_end $dummy_top
 ring psd psc [expr {$nmos_x-$nmos_ring_x}] $nmos_ring_bottom [expr {$nmos_x+$nmos_ring_x}] $nmos_ring_top
 
 foreach {net x y1 y2} [list \
-        tp [expr {$nmos_x-$input_x}] [expr {$nmos_ring_bottom-2.0}] [expr {$switch_row-0.5}] \
-        tn [expr {$nmos_x+$input_x}] [expr {$nmos_ring_bottom-2.0}] [expr {$switch_row+0.5}] \
+        tp [expr {$nmos_x-$input_x}] [expr {$nmos_ring_bottom-2.0}] [expr {$cancel_row-0.35}] \
+        tn [expr {$nmos_x+$input_x}] [expr {$nmos_ring_bottom-2.0}] [expr {$cancel_row+0.35}] \
         hp [expr {$nmos_x-$side_x}] [expr {$switch_row+1.3}] [expr {$nmos_ring_top+1.0}] \
         hn [expr {$nmos_x+$side_x}] [expr {$switch_row-1.3}] [expr {$nmos_ring_top+1.0}]] {
     rect m3 [expr {$x-0.15}] $y1 [expr {$x+0.15}] $y2

@@ -110,7 +110,7 @@ module th_core_model (
 );
 
   real pedestal_mv;                    // charge injection and clock feedthrough left by the dummies
-  real memory;                         // follower gate-capacitance drag at the opening (M4)
+  real memory;                         // last step's share in the held value, follower drag less cross devices (M4)
   real follower_gain;                  // source-follower gain, outp - outn over hp - hn
   real follower_offset_mv;             // follower pair mismatch
 

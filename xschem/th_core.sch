@@ -37,6 +37,7 @@ C {lab_pin.sym} 420 270 2 0 {name=l62 sig_type=std_logic lab=hn}
 C {lab_pin.sym} 420 330 2 0 {name=l63 sig_type=std_logic lab=hn}
 C {lab_pin.sym} 420 300 2 0 {name=l64 sig_type=std_logic lab=vss}
 T {half-size dummy cancels the switch channel charge} 460 340 0 0 0.2 0.2 {}
+T {FEEDTHROUGH IN HOLD (drawn only): the switch strips couple each hold node to its own input by about 8 fF and to the other by about 2.4 fF; a row of bare strips in layout/th_core.tcl adds about 7 fF to the other input, so the two sum to 9.2 to 9.6 fF each on the extraction and a line step in hold cancels. Strips are wiring, not devices, so neither is in this netlist.} 60 420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 600 0 0 {name=Chp model=cap_mim_m3_1 W=12 L=10 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 570 2 0 {name=l65 sig_type=std_logic lab=hp}
 C {lab_pin.sym} 0 630 2 0 {name=l66 sig_type=std_logic lab=vss}
@@ -73,15 +74,15 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 800 600 0 0 {name=Cbyp model=cap_mim_m3_1 W=30
 C {lab_pin.sym} 800 570 2 0 {name=l201 sig_type=std_logic lab=vbp_ref}
 C {lab_pin.sym} 800 630 2 0 {name=l202 sig_type=std_logic lab=vdd}
 T {3.6 pF to vdd, keeps vbp_ref still through the DAC and follower kicks} 860 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1500 0 0 {name=Mxp L=0.35 W=52 nf=13 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1500 0 0 {name=Mxp L=0.35 W=48 nf=12 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -20 1500 0 0 {name=l203 sig_type=std_logic lab=hp}
 C {lab_pin.sym} 20 1530 2 0 {name=l204 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 20 1470 2 0 {name=l205 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 20 1500 2 0 {name=l206 sig_type=std_logic lab=outn}
-T {inverted gate on the other output, 52 um by sweep: cancels the follower Cgs drag as the outputs settle in hold} 60 1540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1500 0 0 {name=Mxn L=0.35 W=52 nf=13 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {inverted gate on the other output, 48 um on the extracted core: cancels the follower Cgs drag as the outputs settle in hold, without slowing the track at ss hot} 60 1540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1500 0 0 {name=Mxn L=0.35 W=48 nf=12 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 380 1500 0 0 {name=l207 sig_type=std_logic lab=hn}
 C {lab_pin.sym} 420 1530 2 0 {name=l208 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 420 1470 2 0 {name=l209 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 420 1500 2 0 {name=l210 sig_type=std_logic lab=outp}
-T {inverted gate on the other output, 52 um by sweep: cancels the follower Cgs drag as the outputs settle in hold} 460 1540 0 0 0.2 0.2 {}
+T {inverted gate on the other output, 48 um on the extracted core: cancels the follower Cgs drag as the outputs settle in hold, without slowing the track at ss hot} 460 1540 0 0 0.2 0.2 {}

@@ -1,7 +1,7 @@
 # Design failures
 
-Each entry is a failure met while building the first cut: what failed, its cause and the fix.
-Figures are from schematic runs of the named bench.
+Each entry is a failure met while building pam4_th: what failed, its cause and the fix.
+Figures are from schematic runs of the named bench, unless an entry names the extracted core.
 
 ## Input buffer (th_inbuf)
 
@@ -65,8 +65,53 @@ Figures are from schematic runs of the named bench.
   node routed between the other side's input tracks, 0.1 and 0.8 fF left) took 6 fF onto tp and
   tn and raised the core's droop to 28 uV/ns, because the early pull of the input step had
   shortened the outputs' recovery from the phi edge; it was not kept. Tops of 1.5 times the
-  current gave 5.3 mV at ss_hot and 19.3 uV/ns of droop at ff_hot; not kept. Open, with its best
-  figure in signoff/pending.
+  current gave 5.3 mV at ss_hot and 19.3 uV/ns of droop at ff_hot; not kept. It stayed open, with
+  its best figure in signoff/pending, until the feedthrough was cancelled (the next three entries).
+- **Hold feedthrough of 0.85% (-41 dB) on the extracted core.** A 400 mV differential step of
+  tp - tn 0.25 ns after the opening moved the held differential, read 3 ns after the opening, by
+  0.80 to 0.88% over the corners (`core_feedthrough`, extracted core); on the schematic 0.00045%,
+  since the kit's models give the off switch almost no drain-source capacitance. Cause: the
+  switch's source and drain strips (li and m1 at 0.48 um pitch) face each other along the whole
+  width, so each hold node coupled to its own input by 8.2 to 8.5 fF and to the other input by 2.4
+  to 2.5 fF (extracted). The ADC reads in hold, so every symbol after the opening leaked into the
+  sample, and most of the held memory was this. Fix: a row of the same strips with no diffusion or
+  gate, one unit above each switch unit, its inner strip on that unit's hold node and its outer
+  strips on the other input, 2.4 um long (trimmed on the extraction): hp couples 9.19 fF to tp and
+  9.39 fF to tn, hn 9.57 fF to tn and 9.46 fF to tp. The same bench then gives 0.0072% (tt) to
+  0.0132% (ss_cold), and at most 0.0148% over 8 mismatch samples at each of tt and ss_cold. The
+  row adds about 10 fF to each hold node and 14 fF to each of tp and tn (all couplings, extracted:
+  hp from 77.5 to 87.7 fF, tp from 19.4 to 33.8 fF), where an always-off copy of the switch would
+  add some 25 fF of junction and overlap to each.
+- **Core droop of 26.4 uV/ns at ss, 125 C once the feedthrough was cancelled.** The droop bench
+  steps the line 0.25 ns after the opening, and the uncancelled feedthrough of that step had pulled
+  the hold nodes against the outputs' recovery from the opening; with no step the same bench read
+  26 uV/ns before the cancellation too. Cause: phib rose 37 to 40 ps after phi fell at ss_hot, and
+  in that gap the switch's charge dips the hold nodes by about 57 mV; the outputs dip 18 mV and
+  recover with a common-mode tail of about 0.65 ns, because the follower's gate capacitance and the
+  cross devices both couple the outputs' common mode back into the hold nodes. The core bench's
+  own top bias (diode and poly resistor) also runs each follower at about 0.22 mA at ss_hot against
+  0.28 mA from th_bias, so it reads the slower tail. Fix, with the droop window left where it was:
+  the clock driver's last stages are wider (pa's PMOS 16 to 24 um, phi's NMOS 32 to 48 um, phib's
+  PMOS 24 to 48 um), so phib rises 29 ps after phi at ss_hot, 18 ps at tt and 11 ps at ff_hot
+  (0.85 V crossings in the core's droop deck). Core droop then 11.0 uV/ns worst; 10.48 with the
+  cross devices of the next entry.
+- **Held memory of 4.56 mV at ss_hot with the feedthrough cancelled.** A fit of the channel's held
+  samples against the symbols around each opening showed no term from the symbols after it any
+  more, but the previous symbol's share rose from 0.84 to 1.08% at ss_hot: the earlier opening of
+  the faster driver and the track bandwidth lost to the row's capacitance, while the 52 um cross devices,
+  sized when the feedthrough also pulled the held value, now cancelled the follower's drag less
+  than the track settling added. A proxy run of the `model` bench's step deck (the held value's
+  dependence on the last step, less the track settling) gave 1.09% at ss_hot and 0.76% at ff_hot
+  with the 52 um devices, 0.37% and -0.09% with 0.9 times their width. Fix: cross devices of
+  48 um (12 fingers), in the schematic and the layout. Channel, extracted core: 0.93 (tt), 2.23
+  (ss_cold), 2.34 (ss_hot) and 1.26 mV (ff_hot), track bandwidth 1.415 GHz worst (ss, 125 C).
+- **Model agreement fell from 1.66 to 3.89 mV (tt) with the feedthrough cancelled.** The model's
+  pedestal is a constant, but the transistors' pedestal grows with the held level (12 to 19 mV/V
+  over the corners, `model` bench), which spreads the transistors' levels about 2% wider than the
+  model's. The uncancelled feedthrough had hidden half of that: the symbols after an opening
+  average to zero, so it pulled each held level about 0.85% towards zero. Not fixed here: the row
+  holds (at most 3.89 mV against 5) and the level-dependent pedestal is F3 of the design review,
+  for the model's next revision.
 - **Droop read during the bias loop's recovery.** With the cross devices the droop bench read
   38 uV/ns at ff_hot, both hold nodes rising together. The bench read the second hold after the
   operating point, while vbp_ref still drifted from the first clock edges, and the cross devices

@@ -5,7 +5,10 @@ the status of each and the run that answers it. For D1 to D8 and R1 to R5, "sign
 the first cut's `signoff run signoff/pam4_th.toml`, on schematic netlists at the four locked
 corners; those figures predate the drawn core and the bias and comparator changes. For M1 to M4 and
 P1 to P5, "sign-off run" means the `make test` run of the current revision on a clean clone, with
-th_core extracted from its layout. Other runs are `make runs`, `make crossings`, `make mismatch`
+th_core extracted from its layout. For F1 and G3 the runs are design runs of `signoff sim` on the
+extracted core at the four locked corners: `signoff/th_core.toml` (`feedthrough`, `droop`) and
+`signoff/pam4_th.toml` (`ac`, `droop`, `model`, `channel`), of the revision that adds the
+cancellation. Other runs are `make runs`, `make crossings`, `make mismatch`
 (configuration `runs/runs.toml` or the named bench) or design runs, named where used.
 
 | ID | Status | Test or run, and what it gave |
@@ -35,3 +38,6 @@ th_core extracted from its layout. Other runs are `make runs`, `make crossings`,
 | P1 | fixed | `offset_mc` takes each swap state's switching threshold in situ, from the decisions of that sample's transistor calibration and the outputs they saw (read over the last nanosecond of hold, where the residual is read), and feeds them with the DAC weights fitted from the same trials to the model with th_cal; own row `model_residual_agreement` holds the transistor and model outputs within 1 mV. `make mismatch`, 120 samples: at most 0.19 mV apart. A first fit of the output against the code as a straight line missed a 2 mV short carry in tt sample 16 and left 1.03 mV between them (`doc/failures.md`). |
 | P4 | fixed | `offset_mc` runs the whole pam4_th netlist once a sample; every per-sample figure (thresholds, offset, DAC weights, transistor residual) comes from that run. |
 | P5 | fixed | Planted fault `phib_wrong_stage`: the phib inverter takes its gates from the stage before phi, so the dummies open with the switches. The model's pedestal is a constant and cannot follow the signal-dependent charge: in a design run at tt the pedestal slope went from 10 to 48 mV/V and `model.level_err_mv` from 1.66 to 9.11 mV, so `model_agreement` catches it; the sign-off run reruns it at every corner. |
+| F1 | fixed | The coupling is drawn, not in the devices: on the schematic the same step moves the held value by 0.00045% at tt (`signoff sim ... feedthrough --schematic`). A row of bare li/m1 strips above the switch units couples each hold node to the other input by as much as the switch strips couple it to its own (hp 9.19 fF to tp, 9.39 fF to tn; hn 9.57 fF to tn, 9.46 fF to tp, extracted). Sidewalls of the same layers at the same spacing follow each other over the cap corners, where a capacitor trimmed at one corner would not. Own row `hold_feedthrough` on the core alone (`core_feedthrough`, 400 mV differential step 0.17 to 0.29 ns after the opening over the corners, 0.25 ns at tt; read 3 ns after the opening): 0.80 to 0.88% before the cancellation, 0.0072% (tt) to 0.0132% (ss_cold) after it, against 0.1%; 8 mismatch samples at each of tt and ss_cold: at most 0.0148%. Planted fault `cancel_own_input` (the row's outer strips on each hold node's own input): 1.33% at tt in a design run. `held_memory` in the `channel` run: 0.93 (tt), 2.23 (ss_cold), 2.34 (ss_hot), 1.26 mV (ff_hot), at most 4, once the clock driver and the cross devices had followed (`doc/failures.md`). |
+| G3 | fixed | The cancellation is sized to the coupling, not a copy of the switch: about 10 fF more on each hold node and 14 fF more on each of tp and tn, all couplings summed on the extraction (hp 77.5 to 87.7 fF, tp 19.4 to 33.8 fF), against about 25 fF each for the copy. `ac`: track bandwidth 1.415 GHz worst (ss, 125 C), at least 1.39. The droop rise that G3 warns of came back (26.4 uV/ns at ss, 125 C, core alone) and was cured at its cause, the phi-to-phib gap, with wider last stages in th_clkdrv, not by moving the window: core `droop` 10.48 uV/ns worst, pam4_th `droop` 8.52 uV/ns worst. Whether `held_memory` still holds once the buffer, DAC and clock driver are drawn is answered only when they are (F2). |
+| F2, F3, F4, F5, G1, G2, G4, G5 | open, not built yet | They come with power-down and the drawn buffer, DAC, clock driver, comparator and bias. The model's level-dependent pedestal (F3) is now most of `model_agreement`: 3.89 mV at tt (`model`), up from 1.66, because the uncancelled feedthrough had pulled each held level about 0.85% towards zero and hidden half of it. |
