@@ -11,7 +11,9 @@ clock, take back the switch's channel charge, as in "A switched-capacitor based 
 amplifier suitable for PAM4 signaling in 45-nm CMOS" (El Mokdad, Salameh, Atallah; Sect. 4 and
 Sect. 5.3). Each hold node also carries the gate of an inverted PMOS whose channel sits on the
 other side's output: as the followers settle after the opening, its charge cancels the drag of the
-follower's own gate capacitance on the held value. Offset calibration is our own addition: a trim
+follower's own gate capacitance on the held value. In the layout, a row of bare strips beside the
+switches couples each hold node to the other input as strongly as the off switch's strips couple
+it to its own, so a line step in hold reaches both sides of the held differential alike. Offset calibration is our own addition: a trim
 DAC at the buffer's outputs, a StrongARM comparator strobed at the end of hold, behind PMOS swap
 switches and kickback capacitors, and two successive-approximation searches with the comparator's
 inputs swapped.
@@ -44,51 +46,52 @@ is `doc/datasheet.md`.
 The sampling core (th_core) is simulated from the extraction of its drawn layout (capacitance
 only); the other cells are schematic netlists with junction areas, with estimated wire loads on
 the routes between the cells. The run is `make test` (CI, `.ci/run`) on a clean clone of revision
-a50528e, 2026-12-24, repeated on f067042 (notes and the switch fault's patch context only) with
-every figure identical: `signoff/th_core.toml` ends SIGNOFF PASS (DRC zero in both decks, LVS match,
-droop of the extracted core alone 17.6 uV/ns worst against 20), and `signoff/pam4_th.toml` ends
-SIGNOFF OPEN, with one own row missed and listed (held memory). Corners are the four locked ones
+481f5ef, 2026-12-24: `signoff/th_core.toml` ends SIGNOFF PASS (DRC zero in both decks, LVS match,
+droop of the extracted core alone 10.48 uV/ns worst against 20, hold feedthrough 0.0132% worst
+against 0.1%), and `signoff/pam4_th.toml` ends SIGNOFF PASS. Corners are the four locked ones
 (tt 1.8 V 27 C; ss 1.62 V -40 C; ss 1.62 V 125 C; ff 1.98 V 125 C) and, where a row asks, -40, 27
 and 125 C of each; mismatch rows run 30 (offset_mc) or 16 fixed-seed samples at tt. "Worst" is the
 worst corner's or sample's figure. The datasheet (`doc/datasheet.md`) gives every row's least,
-typical and greatest value from the same run. The two runs took 13 and 17 minutes on 8 cores
-and 82 and 109 CPU-minutes (the `user` of `time .ci/run`), against the 180 of the CI budget.
+typical and greatest value from the same run. The run took 17 minutes on 8 cores and 109
+CPU-minutes (the `user` of `time .ci/run`), against the 180 of the CI budget.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Track bandwidth, line to hold node | at least 1.2 GHz | 1.447 GHz | ss, 125 C | met, extracted core |
-| Residual offset after calibration (model with th_cal, 30 samples) | at most 4 mV | 0.554 mV | tt | met, model fed from extracted-core runs |
-| Droop of each hold node | at most 20 uV/ns | 10.52 uV/ns | ss, 125 C | met, extracted core |
-| Ratio of level mismatch | at least 0.97 | 0.9734 | ss_cold | met, extracted core, co-simulated logic |
+| Track bandwidth, line to hold node | at least 1.2 GHz | 1.415 GHz | ss, 125 C | met, extracted core |
+| Residual offset after calibration (model with th_cal, 30 samples) | at most 4 mV | 0.611 mV | tt | met, model fed from extracted-core runs |
+| Droop of each hold node | at most 20 uV/ns | 8.52 uV/ns | ff, 125 C | met, extracted core |
+| Ratio of level mismatch | at least 0.97 | 0.9871 | ss_cold | met, extracted core, co-simulated logic |
 | Calibration time from reset | at most 1.5 us | 0.772 us | ss_cold | met, extracted core, co-simulated logic |
-| Power, comparator idle | at most 30 mW | 22.16 mW | tt | met, extracted core |
-| Model agreement, four held levels | at most 5 mV | 1.66 mV | tt | met, model against extracted core |
-| Held eye at tt | at least 100 mV | 119.5 mV | tt | met, extracted core, co-simulated logic |
-| Held eye, every corner | at least 80 mV | 103.4 mV | ff_hot | met, extracted core, co-simulated logic |
+| Power, comparator idle | at most 30 mW | 22.19 mW | tt | met, extracted core |
+| Model agreement, four held levels | at most 5 mV | 3.89 mV | tt | met, model against extracted core |
+| Held eye at tt | at least 100 mV | 123.9 mV | tt | met, extracted core, co-simulated logic |
+| Held eye, every corner | at least 80 mV | 108.1 mV | ff_hot | met, extracted core, co-simulated logic |
 | Bias start-up to 5% | at most 2 us | 0.270 us | ss_cold | met, schematic |
 | Bias loop phase margin | at least 60 deg | 73.6 deg | ff_hot, -40 C | met, schematic |
 | Logic bench failures (through the model) | 0 | 0 | Icarus | met |
 | Unknown outputs after reset | 0 | 0 | Icarus | met |
 | Logic route violations; setup and hold slack | 0; at least 0 ns | 0; 1.27 ns; 0.14 ns | OpenROAD, sky130hd, slow and fast | met (no 125 C Liberty: see the datasheet) |
-| Offset before calibration (stretch, 30 samples) | at most 80 mV | 24.2 mV | tt | met, model |
-| Hold SNR (stretch, a .noise estimate) | at least 58 dB | 59.79 dB | ff_hot, 125 C | met, extracted core |
-| Input S11 to 1 GHz (stretch) | at most -10 dB | -15.55 dB | ff_hot | met, extracted core |
+| Offset before calibration (stretch, 30 samples) | at most 80 mV | 26.3 mV | tt | met, model |
+| Hold SNR (stretch, a .noise estimate) | at least 58 dB | 59.86 dB | ff_hot, 125 C | met, extracted core |
+| Input S11 to 1 GHz (stretch) | at most -10 dB | -15.53 dB | ff_hot | met, extracted core |
 | CG pair saturation margin (own row) | at least 0 mV | 29.4 mV | ff, 1.62 V, 125 C | met, schematic |
 | Trim range (own row) | at least 72 mV | 78.67 mV | ss_hot | met, schematic |
 | Comparator idle power (own row) | at most 10 uW | 2.86 uW | ff_hot | met, schematic |
-| Held memory, isi_mv (own row) | at most 4 mV | 4.51 mV | ss_hot (ff_hot 4.06) | missed, listed in `signoff/pending` |
+| Held memory, isi_mv (own row) | at most 4 mV | 2.34 mV | ss_hot | met, extracted core, co-simulated logic |
+| Hold feedthrough of the core alone (own row, th_core) | at most 0.1% | 0.0132% | ss_cold | met, extracted core |
 | Swap error of the comparator, 16 samples (own row) | at most 1 mV | 0.094 mV | tt | met, schematic |
-| Transistor residual after calibration, 30 samples (own row) | at most 4 mV | 0.528 mV | tt | met, extracted core, co-simulated logic |
-| Transistor against model after calibration, 30 samples (own row) | at most 1 mV | 0.149 mV | tt | met |
+| Transistor residual after calibration, 30 samples (own row) | at most 4 mV | 0.600 mV | tt | met, extracted core, co-simulated logic |
+| Transistor against model after calibration, 30 samples (own row) | at most 1 mV | 0.202 mV | tt | met |
 | Calibration time, 30 samples (own row) | at most 1.5 us | 0.772 us | tt | met, extracted core, co-simulated logic |
 | V/R reference: one stable state, full start, bias_ok, 16 samples (own rows) | see `signoff/pam4_th.toml` | 1 state; 1.000 of final; bias_ok in every start; trip 0.60 to 0.74; supply margin 139 mV | tt | met, schematic |
 
 The planted faults, each rerun in that run and each caught: `switch_narrow` (switches a third of
 their width, in schematic and layout: `track_bw`), `phib_wrong_stage` (the dummies' clock taken
-from the wrong inverter: `model_agreement`), `swap_not_inverted` (logic: `logic_bench`), and
-`cross_gate_swapped` on the drawn core (LVS). `make mismatch` (30 samples at every corner,
-`doc/review.md`) met every mismatch row at every corner: the transistor residual at most 1.03 mV
-over 120 samples. Open items, with their reasons, are listed in `signoff/pending`, which CI prints.
+from the wrong inverter: `model_agreement`, 10.4 to 14.0 mV), `swap_not_inverted` (logic:
+`logic_bench`), and on the drawn core `cross_gate_swapped` (LVS) and `cancel_own_input` (the
+cancellation strips on each hold node's own input: `hold_feedthrough`, 1.22 to 1.33%).
+`make mismatch` on the same revision (30 samples at every corner, `doc/review.md`) met every
+mismatch row at every corner: the transistor residual at most 0.995 mV over 120 samples. Open items, with their reasons, are listed in `signoff/pending`, which CI prints.
 
 ## Build and test
 

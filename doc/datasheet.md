@@ -3,7 +3,8 @@
 pam4_th is a differential track-and-hold on SKY130 (sky130A, 1.8 V devices) for the eye-monitor ADC
 of an automotive multi-gigabit Ethernet PHY. It tracks the 100 ohm line while `clk` is high and
 holds it while `clk` is low; the sample is taken as the switches open, one clock-driver delay
-(about 70 ps at tt) after `clk` falls. The ADC samples `outp` and `outn` during the hold phase:
+after `clk` falls (0.21 ns at tt and 0.17 to 0.30 ns over the four corners, mid-supply points,
+design runs of the `clkdrv` bench of `runs/runs.toml` with the schematic core as its load). The ADC samples `outp` and `outn` during the hold phase:
 PMOS source followers near 1.1 V common mode, each for a 500 fF load. At 100 MS/s and 1 GBd the
 switch opens ten symbols later each period, so a pattern whose length is prime to ten is visited
 symbol by symbol in equivalent time.
@@ -13,7 +14,7 @@ line idle, then raises `cal_done`. The trim code stays in force until the next c
 reset.
 
 Every figure on this page names the run that made it. "Sign-off run" is `signoff run
-signoff/pam4_th.toml` inside `make test` (CI) of revision a50528e (2026-12-24) on a clean clone, repeated on f067042 with identical figures: the sampling core
+signoff/pam4_th.toml` inside `make test` (CI) of revision 481f5ef (2026-12-24) on a clean clone: the sampling core
 (th_core) is its layout's extraction (capacitance), the other cells are schematic netlists with
 junction areas and estimated wire loads, and the calibration logic is co-simulated in Icarus.
 
@@ -83,18 +84,18 @@ project's own, or a stretch row that gates nothing.
 
 | Row | Limit | Least | Typical | Greatest | Worst at | Simulated | Kind |
 |---|---|---|---|---|---|---|---|
-| track bw | ≥ 1.2 GHz | 1.447 | 2.028 | 2.64 | ss_cold temp=125 | extracted core | locked |
-| offset residual | ≤ 4 mV | 0.001487 | 0.132 | 0.5539 | tt sample 25 | model with th_cal, from extracted-core runs | locked |
-| droop | ≤ 20 uV/ns | 3.72 | 3.72 | 10.52 | ss_cold temp=125 | extracted core | locked |
-| rlm | ≥ 0.97 | 0.9734 | 0.9841 | 0.9841 | ss_cold | extracted core, logic co-simulated | locked |
+| track bw | ≥ 1.2 GHz | 1.415 | 1.972 | 2.558 | ss_cold temp=125 | extracted core | locked |
+| offset residual | ≤ 4 mV | 0.007897 | 0.1971 | 0.6106 | tt sample 30 | model with th_cal, from extracted-core runs | locked |
+| droop | ≤ 20 uV/ns | 1.64 | 6.72 | 8.52 | ff_hot temp=125 | extracted core | locked |
+| rlm | ≥ 0.97 | 0.9871 | 0.9959 | 0.9993 | ss_cold | extracted core, logic co-simulated | locked |
 | cal time | ≤ 1.5 us | 0.7721 | 0.7722 | 0.7722 | ss_cold | extracted core, logic co-simulated | locked |
-| power | ≤ 30 mW | 22.16 | 22.16 | 22.16 | tt | extracted core, logic co-simulated | locked |
-| model agreement | ≤ 5 mV | 1.156 | 1.658 | 1.658 | tt | model against extracted core | locked |
-| offset before cal | ≤ 80 mV | 0.5386 | 8.543 | 24.23 | tt sample 18 | model with th_cal, from extracted-core runs | stretch |
-| hold snr | ≥ 58 dB | 59.79 | 59.8 | 59.93 | ff_hot temp=125 | extracted core | stretch |
-| s11 | ≤ -10 dB | -19.61 | -19.61 | -15.55 | ff_hot | extracted core | stretch |
-| function tt | ≥ 100 mV | 119.5 | 119.5 | 119.5 | tt | extracted core, logic co-simulated | locked |
-| function | ≥ 80 mV | 103.4 | 119.5 | 124.5 | ff_hot | extracted core, logic co-simulated | locked |
+| power | ≤ 30 mW | 22.19 | 22.19 | 22.19 | tt | extracted core, logic co-simulated | locked |
+| model agreement | ≤ 5 mV | 2.961 | 3.889 | 3.889 | tt | model against extracted core | locked |
+| offset before cal | ≤ 80 mV | 0.2071 | 6.224 | 26.27 | tt sample 18 | model with th_cal, from extracted-core runs | stretch |
+| hold snr | ≥ 58 dB | 59.86 | 59.88 | 60 | ff_hot temp=125 | extracted core | stretch |
+| s11 | ≤ -10 dB | -19.57 | -19.57 | -15.53 | ff_hot | extracted core | stretch |
+| function tt | ≥ 100 mV | 123.9 | 123.9 | 123.9 | tt | extracted core, logic co-simulated | locked |
+| function | ≥ 80 mV | 108.1 | 123.9 | 128 | ff_hot | extracted core, logic co-simulated | locked |
 | stability | ≥ 60 deg | 73.6 | 78.27 | 81.83 | ff_hot temp=-40 | schematic | locked |
 | startup | ≤ 2 us | 0 | 0.0624 | 0.2703 | ss_cold | schematic | locked |
 | logic bench | ≤ 0 | 0 | 0 | 0 | tt | Icarus | locked |
@@ -105,11 +106,11 @@ project's own, or a stretch row that gates nothing.
 | cg saturation | ≥ 0 mV | 29.44 | 532.8 | 821.4 | ff_hot vdd=1.62 | schematic | own |
 | dac range | ≥ 72 mV | 78.67 | 80.14 | 80.14 | ss_hot | schematic | own |
 | comp idle | ≤ 10 uW | 0.01294 | 0.019 | 2.861 | ff_hot | schematic | own |
-| held memory | ≤ 4 mV | 2.981 | 2.981 | 4.508 | ss_hot | extracted core, logic co-simulated | own |
+| held memory | ≤ 4 mV | 0.9265 | 0.9265 | 2.343 | ss_hot | extracted core, logic co-simulated | own |
 | comp swap | ≤ 1 mV | 0 | 0.03125 | 0.09375 | tt sample 5 | schematic | own |
-| calibration residual | ≤ 4 mV | 0.000637 | 0.1952 | 0.5281 | tt sample 21 | extracted core, logic co-simulated | own |
-| model residual agreement | ≤ 1 mV | 0.001932 | 0.08071 | 0.1495 | tt sample 11 | extracted core against the model | own |
-| calibration mismatch time | ≤ 1.5 us | 0.7722 | 0.7722 | 0.7722 | tt sample 6 | extracted core, logic co-simulated | own |
+| calibration residual | ≤ 4 mV | 0.005741 | 0.2246 | 0.5996 | tt sample 21 | extracted core, logic co-simulated | own |
+| model residual agreement | ≤ 1 mV | 0.008976 | 0.08674 | 0.202 | tt sample 20 | extracted core against the model | own |
+| calibration mismatch time | ≤ 1.5 us | 0.7722 | 0.7722 | 0.7722 | tt sample 29 | extracted core, logic co-simulated | own |
 | bias states | ≥ 1 and ≤ 1 | 1 | 1 | 1 | tt sample 1 | schematic | own |
 | bias start | ≥ 0.95 | 1 | 1 | 1 | tt sample 7 | schematic | own |
 | bias ok start | ≤ 0 | 0 | 0 | 0 | tt sample 1 | schematic | own |
@@ -117,11 +118,8 @@ project's own, or a stretch row that gates nothing.
 | bias ok supply | ≥ 20 mV | 138.8 | 174.6 | 234.3 | tt sample 9 | schematic | own |
 
 Rows of this run beyond the table: power at the other corners 13.4 mW (ss_cold), 16.9 mW (ss_hot)
-and 36.1 mW (ff_hot), where the specification sets no limit; held levels at tt -184.95, -61.45,
-62.30 and 184.46 mV; `held_memory` is missed at ss_hot (4.51 mV) and ff_hot (4.06 mV), listed in
-`signoff/pending`: about 0.2 mV of each is the coupling capacitors' drift under the 17-symbol
-pattern's mean from one round of the pattern to the next, and within one round the spread is 4.31
-and 3.84 mV.
+and 36.1 mW (ff_hot), where the specification sets no limit; held levels at tt -186.64, -61.90,
+63.36 and 188.34 mV; `held_memory` 0.93 (tt), 2.23 (ss_cold), 2.34 (ss_hot) and 1.26 mV (ff_hot).
 
 ## Calibration
 
@@ -152,7 +150,7 @@ weights. `make mismatch` ran the same bench with 30 samples at every corner (`do
 The held differential output at each of the channel bench's 34 sampling instants, against the
 line's open-circuit level, at four corners (extracted core, sign-off run; three corners shifted
 sideways by 12 or 24 mV for legibility). The spread within a level is the memory of earlier symbols (own row
-`held_memory`, at most 4 mV), which is missed at the hot corners (`signoff/pending`).
+`held_memory`, at most 4 mV), 2.34 mV worst at ss, 125 C.
 
 ![Track transfer](plots/transfer.png)
 
@@ -167,9 +165,20 @@ limit.
 `layout/th_core.tcl` (Magic) draws the switches and half-size dummies interleaved, the hold
 capacitors as a common-centroid array of MIM units with a ring of dummy units, the followers in
 four n-wells (ABBA, each tied to its own source) with the cross-coupled cancellation devices, and
-the follower tops beside them, inside guard rings. `signoff run signoff/th_core.toml` in the same
-CI run: DRC zero in both decks, LVS match, droop of the extracted core alone 17.6 uV/ns worst
-(at most 20).
+the follower tops beside them, inside guard rings.
+
+The off switch's source and drain strips couple each hold node to its own input by about 8 fF,
+so a line step in hold would reach the held value (0.80 to 0.88% of the step before this was
+cancelled). A row of the same li and m1 strips, with no diffusion or gate, sits between the switch
+and dummy rows. Each of its units couples one hold node to the other input, so the step arrives on
+both sides of the held differential in equal parts. The row is wiring, not devices, and is not in
+the schematic. On the extraction each hold node couples 9.2 to 9.6 fF to either input.
+
+`signoff run signoff/th_core.toml` in the same CI run: DRC zero in both decks, LVS match, droop of
+the extracted core alone 10.48 uV/ns worst (at most 20), and own row `hold_feedthrough` (a 400 mV
+differential step of tp - tn about 0.25 ns after the opening, the held differential read 3 ns
+after it) 0.0072% at tt, 0.0093 to 0.0132% at the other corners, against 0.1%. Eight mismatch
+samples at each of tt and ss_cold (design run) gave at most 0.0148%.
 
 ## Real-number model
 
@@ -179,9 +188,11 @@ a one-step track settling; the DAC as one weight per bit; the core's pedestal an
 memory of the previous symbol (alpha times its step); the followers' gain and offset; and the
 comparator's switching threshold in each swap state. The `model` bench takes every parameter from
 block simulations at the corner and compares the model's four mean held levels with a transistor
-run of the same pattern at the reset trim: 1.66 mV at tt, 1.31 at ss_cold, 1.16 at ss_hot and 1.26 at ff_hot in the sign-off run (row `model_agreement`, at most 5 mV). The
-pedestal's dependence on the level (about 10 mV/V at tt) is not in the model's equations, and is
-most of that difference.
+run of the same pattern at the reset trim: 3.89 mV at tt, 3.45 at ss_cold, 2.96 at ss_hot and 3.41 at ff_hot in the sign-off run (row `model_agreement`, at most 5 mV). The
+pedestal's dependence on the level (12.3 mV/V at tt, 12.9 to 19.5 mV/V at the other corners) is
+not in the model's equations, and is most of that difference. The fitted memory (the share of the
+last symbol's step left in the held value) is 0.0024 at tt, -0.0039 at ss_cold, -0.0012 at ss_hot
+and 0.0038 at ff_hot: the cross devices cancel the followers' drag within the track settling.
 
 ## Calibration logic timing
 
@@ -200,10 +211,10 @@ figures (Sect. 6, Table 5, typical process, 27 to 85 C; Table 6) against pam4_th
 
 | | 45 nm switched capacitor (post-layout) | pam4_th (extracted core, corners) |
 |---|---|---|
-| Bandwidth | small-signal 1.25 GHz; acquisition 2.2 to 4.05 GHz | track bandwidth (small signal, line to hold node) 1.45 to 2.64 GHz over the corners and -40 to 125 C |
-| Droop | 402 to 426 uV/ns | 3.7 to 10.5 uV/ns at 125 C; the core alone 17.6 uV/ns worst |
+| Bandwidth | small-signal 1.25 GHz; acquisition 2.2 to 4.05 GHz | track bandwidth (small signal, line to hold node) 1.42 to 2.56 GHz over the corners and -40 to 125 C |
+| Droop | 402 to 426 uV/ns | 1.6 to 8.5 uV/ns at 125 C; the core alone 10.5 uV/ns worst |
 | Power | 41 to 43 mW, 1.7 V and 3.1 V supplies | 22.2 mW at tt (comparator idle), 36.1 mW at ff 1.98 V 125 C, one 1.8 V supply |
-| Offset calibration | none reported; pedestal error 27 to 38 mV | two swapped searches at every start-up and request, 0.772 us; 0.55 mV worst left over 30 mismatch samples at tt (model), 1.03 mV over 120 at all corners on transistors (`make mismatch`) |
+| Offset calibration | none reported; pedestal error 27 to 38 mV | two swapped searches at every start-up and request, 0.772 us; 0.61 mV worst left over 30 mismatch samples at tt (model), 0.99 mV over 120 at all corners on transistors (`make mismatch`) |
 
 Two differences in kind: pam4_th holds on MIM capacitors with half-size dummy switches where the
 45 nm design holds on parasitic capacitance (hence its droop), and pam4_th trims its own offset at

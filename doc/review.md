@@ -4,8 +4,8 @@ The failing cases of the review rounds are described in `doc/design_review.rst`.
 the status of each and the run that answers it. For D1 to D8 and R1 to R5, "sign-off run" means
 the first cut's `signoff run signoff/pam4_th.toml`, on schematic netlists at the four locked
 corners; those figures predate the drawn core and the bias and comparator changes. For M1 to M4 and
-P1 to P5, "sign-off run" means the `make test` run of the current revision on a clean clone, with
-th_core extracted from its layout. For F1 and G3 the runs are design runs of `signoff sim` on the
+P1 to P5, "sign-off run" means a `make test` run on a clean clone, of 481f5ef where a row names
+it and of a50528e otherwise, with th_core extracted from its layout. For F1 and G3 the runs are design runs of `signoff sim` on the
 extracted core at the four locked corners: `signoff/th_core.toml` (`feedthrough`, `droop`) and
 `signoff/pam4_th.toml` (`ac`, `droop`, `model`, `channel`), of the revision that adds the
 cancellation. Other runs are `make runs`, `make crossings`, `make mismatch`
@@ -26,16 +26,16 @@ cancellation. Other runs are `make runs`, `make crossings`, `make mismatch`
 | R3 | fixed, one case open | bias_ok needs the V/R current, the constant-gm current and the supply in range; `startup` prints settle_us as the later of the two currents. On a 1 ms ramp bias_ok still rises with the constant-gm current at 74 to 94% of final, since that current grows with the supply; the datasheet asks for rst_n only once vdd is in range. |
 | R4 | fixed | Handshake defined in the datasheet. `logic`: a stale cal_done after cal_req, and requests from 4 cycles before to 2 cycles after the end of a calibration. |
 | R5 | fixed | V_ref from the kit PNP. A design run of `dac_dc` at tt: step 0.62532 mV at 1.62 V and 0.62550 mV at 1.98 V. `make runs`, `supply_step` at tt: calibrated at 1.98 V, residual 0.35 mV; read again at 1.62 V with the same code, -0.61 mV. |
-| M2 | fixed | The strobe's kickback returned through the swap switch in use (cause found with an ideal input source, which changed nothing, and wider switches, which cut it in proportion). Fix in `doc/failures.md`. Sign-off run, row `comp_swap` (16 samples at tt): swap error at most 0.094 mV; rows `calibration_residual` and `calibration_mismatch_time`, now on `offset_mc` (30 samples at tt): at most 0.528 mV, cal_us 0.772 in every sample. |
+| M2 | fixed | The strobe's kickback returned through the swap switch in use (cause found with an ideal input source, which changed nothing, and wider switches, which cut it in proportion). Fix in `doc/failures.md`. Sign-off run, row `comp_swap` (16 samples at tt): swap error at most 0.094 mV; rows `calibration_residual` and `calibration_mismatch_time`, now on `offset_mc` (30 samples at tt): at most 0.600 mV, cal_us 0.772 in every sample (sign-off run of 481f5ef). |
 | M3 | fixed | `comp` bisects a static input over +-64 mV in each swap state (0.03 mV resolution), through 250 ohm and 500 fF per side: it finds the threshold in every sample. The old +-3 mV ramp found none in 13 of 16 samples. |
-| M4 | fixed in cause; row open at the hot corners | Cross-coupled inverted PMOS devices cancel the follower's gate-capacitance drag (`doc/failures.md`). The held-level measurement prints isi_mv (own row `held_memory`, 4 mV, every corner). Sign-off run, `channel`, extracted core: 2.98 (tt), 3.91 (ss_cold), 4.51 (ss_hot) and 4.06 mV (ff_hot); about 0.2 mV of each is the coupling capacitors' drift from one round of the pattern to the next (within one round: 4.31 mV at ss_hot, 3.84 mV at ff_hot). The `model` bench's step runs put the held value's dependence on the last symbol's step at -0.3% (tt) to -0.85% (ss_hot): the cross devices now over-cancel at the slow corners while the track settling adds its part. Listed in `signoff/pending` with five recorded attempts. |
+| M4 | fixed | Cross-coupled inverted PMOS devices cancel the follower's gate-capacitance drag (`doc/failures.md`). The held-level measurement prints isi_mv (own row `held_memory`, 4 mV, every corner). It was missed at the hot corners (4.51 mV at ss_hot in the sign-off run of a50528e, five recorded attempts) until the hold feedthrough was cancelled (F1) and the cross devices went from 52 to 48 um. Sign-off run of 481f5ef, `channel`, extracted core: 0.93 (tt), 2.23 (ss_cold), 2.34 (ss_hot) and 1.26 mV (ff_hot). The `model` bench's fitted memory is 0.0024 (tt), -0.0039 (ss_cold), -0.0012 (ss_hot) and 0.0038 (ff_hot). |
 | P2 | budgeted; measured in the sign-off run | The transistor calibration samples fold into `offset_mc` (30 samples at tt, about 1.5 CPU-minutes each); `comp` and `startup` keep 16 samples at tt (about 11 and 10 CPU-seconds each); the channel run at tt fell from about 17 to 5.1 CPU-minutes (each DAC bit one many-finger device, follower tops with 4 um fingers, the pattern from 0.87 us; `doc/failures.md`); the `model` bench takes about 2 CPU-minutes a corner, and its fault reruns it at the four corners. `make mismatch` runs 30 samples at every corner outside CI. The whole `make test` is in the README. |
 | P3 | fixed | No bench reaches a th_core device by name: `channel` moves its fixed threshold shifts to the common-gate pair (th_inbuf, schematic), `ac` reads Ron x Chold from phases of labelled nets, and the benches probe `hp`, `hn`, `outp` and `outn` only. `make runs` keeps device reads (headroom) with `--schematic`. |
 | M1 | fixed | Branch A's R1 at 1.5 times branch B's removes the loop's second state; bias_ok reads I x R against a fraction of V_BE (`doc/failures.md`). Own rows on `startup` (16 samples at tt in the sign-off run): one stable state, V/R current at the end of the 1 us ramp, the 1 ms ramp and the operating point, bias_ok after each, its trip point (0.60 to 0.74) and supply margin (at least 139 mV). `make mismatch`, 30 samples at each of the four corners: one state and a full start in all 120, bias_ok trip at 0.48 to 0.85 of the final current, supply margin at least 43.7 mV. |
-| Crossings | run once, two figures listed | `make crossings` (configuration `runs/runs.toml`, schematic core): startup, stability, inbuf_dc, dac_dc, comp, clkdrv, ac and droop at ss 1.98 V -40 C, ff 1.62 V 125 C, and tt with passives high and low. Every block works there: one bias state and bias_ok in every case, phase margin 75.6 to 82.3 deg, DAC range 79.4 to 80.7 mV, comparator swap error 0, bandwidth 2.02 to 2.64 GHz, S11 -16.8 dB worst. At ff, 1.62 V, 125 C the buffer gain is 0.871 (budget 0.9) and the droop 18.0 uV/ns (row 20); clock skew 26.5 to 27.0 ps (budget 20). Listed in `signoff/pending`. |
-| Mismatch | run | `make mismatch` (30 fixed-seed samples at each of the four corners, extracted core; the core was then drawn with its follower tops 1 um lower, which failed n-well spacing and was moved up afterwards, with no device changed): `offset_mc`: transistor residual at most 1.03 mV (tt sample 16), model residual at most 1.11 mV, their difference at most 0.19 mV, before calibration 0.2 to 25.4 mV, cal_us 0.772 in all 120; the in-situ swap error (threshold with swap low plus threshold with swap high) at most 1.09 mV. `comp`: swap error at most 0.125 mV (ss_cold), offsets within 7.2 mV. `startup`: one stable state, a full start on both ramps and from the operating point, bias_ok in every start, trip at 0.48 to 0.85 of the final current, supply margin at least 43.7 mV, in all 120. The DAC carry step fitted from the same runs is 0.34 to 0.65 LSB sigma off nominal, worst -2.0 LSB, over its 0.5 LSB budget (`signoff/pending`). |
-| R2 (revised) | changed | Once th_core is extracted its devices can't be shifted by name (P3). A 58 mV shift of each common-gate device, tried in their place, compressed one side at ss_cold (RLM 0.964 in the sign-off run of `make test`); 20 mV each way still gave 0.974. The channel now carries only the comparator's 5 mV shift: its ss_cold rerun gives RLM 0.978, residual 0.12 mV, trim 129. The calibration under mismatch is shown by the `calibration` bench's 16 random samples (residual 0.058 to 0.393 mV in the sign-off run). |
-| P1 | fixed | `offset_mc` takes each swap state's switching threshold in situ, from the decisions of that sample's transistor calibration and the outputs they saw (read over the last nanosecond of hold, where the residual is read), and feeds them with the DAC weights fitted from the same trials to the model with th_cal; own row `model_residual_agreement` holds the transistor and model outputs within 1 mV. `make mismatch`, 120 samples: at most 0.19 mV apart. A first fit of the output against the code as a straight line missed a 2 mV short carry in tt sample 16 and left 1.03 mV between them (`doc/failures.md`). |
+| Crossings | run twice, one figure listed | `make crossings` (configuration `runs/runs.toml`, schematic core): startup, stability, inbuf_dc, dac_dc, comp, clkdrv, ac and droop at ss 1.98 V -40 C, ff 1.62 V 125 C, and tt with passives high and low. Rerun with the clock driver and cross devices of 481f5ef: every block works there, with one bias state and bias_ok in every case, phase margin 75.6 to 82.3 deg, DAC range 78.4 to 81.0 mV, comparator swap error 0, bandwidth 2.09 to 2.73 GHz, S11 -16.8 dB worst, droop at most 13.4 uV/ns (tt, passives high; the first run's 18.0 uV/ns at ff, 1.62 V, 125 C is now 3.5), clock skew 17.7 to 18.7 ps (budget 20; 26.5 to 27.0 ps in the first run). At ff, 1.62 V, 125 C the buffer gain is still 0.871 (budget 0.9), listed in `signoff/pending`. |
+| Mismatch | run | `make mismatch` on 481f5ef (30 fixed-seed samples at each of the four corners, extracted core): `offset_mc`: transistor residual at most 0.995 mV (ss_cold sample 6), model residual at most 0.949 mV, their difference at most 0.243 mV, before calibration 0.05 to 32.0 mV, cal_us 0.772 in all 120; the in-situ swap error (threshold with swap low plus threshold with swap high) at most 0.98 mV. `comp`: swap error at most 0.125 mV (ss_cold). `startup`: one stable state, a full start on both ramps and from the operating point, bias_ok in every start, trip at 0.48 to 0.85 of the final current, supply margin at least 43.7 mV, in all 120. The DAC carry step fitted from the runs of a50528e (the DAC is unchanged since) is 0.34 to 0.65 LSB sigma off nominal, worst -2.0 LSB, over its 0.5 LSB budget (`signoff/pending`). |
+| R2 (revised) | changed | Once th_core is extracted its devices can't be shifted by name (P3). A 58 mV shift of each common-gate device, tried in their place, compressed one side at ss_cold (RLM 0.964 in the sign-off run of `make test`); 20 mV each way still gave 0.974. The channel now carries only the comparator's 5 mV shift: its ss_cold rerun gives RLM 0.978, residual 0.12 mV, trim 129. The calibration under mismatch was then shown by the `calibration` bench's 16 random samples (residual 0.058 to 0.393 mV); that bench has since been folded into `offset_mc` (P2): 30 samples at tt, transistor residual at most 0.600 mV in the sign-off run of 481f5ef. |
+| P1 | fixed | `offset_mc` takes each swap state's switching threshold in situ, from the decisions of that sample's transistor calibration and the outputs they saw (read over the last nanosecond of hold, where the residual is read), and feeds them with the DAC weights fitted from the same trials to the model with th_cal; own row `model_residual_agreement` holds the transistor and model outputs within 1 mV. `make mismatch` on 481f5ef, 120 samples: at most 0.243 mV apart. A first fit of the output against the code as a straight line missed a 2 mV short carry in tt sample 16 and left 1.03 mV between them (`doc/failures.md`). |
 | P4 | fixed | `offset_mc` runs the whole pam4_th netlist once a sample; every per-sample figure (thresholds, offset, DAC weights, transistor residual) comes from that run. |
 | P5 | fixed | Planted fault `phib_wrong_stage`: the phib inverter takes its gates from the stage before phi, so the dummies open with the switches. The model's pedestal is a constant and cannot follow the signal-dependent charge: in a design run at tt the pedestal slope went from 10 to 48 mV/V and `model.level_err_mv` from 1.66 to 9.11 mV, so `model_agreement` catches it; the sign-off run reruns it at every corner. |
 | F1 | fixed | The coupling is drawn, not in the devices: on the schematic the same step moves the held value by 0.00045% at tt (`signoff sim ... feedthrough --schematic`). A row of bare li/m1 strips above the switch units couples each hold node to the other input by as much as the switch strips couple it to its own (hp 9.19 fF to tp, 9.39 fF to tn; hn 9.57 fF to tn, 9.46 fF to tp, extracted). Sidewalls of the same layers at the same spacing follow each other over the cap corners, where a capacitor trimmed at one corner would not. Own row `hold_feedthrough` on the core alone (`core_feedthrough`, 400 mV differential step 0.17 to 0.29 ns after the opening over the corners, 0.25 ns at tt; read 3 ns after the opening): 0.80 to 0.88% before the cancellation, 0.0072% (tt) to 0.0132% (ss_cold) after it, against 0.1%; 8 mismatch samples at each of tt and ss_cold: at most 0.0148%. Planted fault `cancel_own_input` (the row's outer strips on each hold node's own input): 1.33% at tt in a design run. `held_memory` in the `channel` run: 0.93 (tt), 2.23 (ss_cold), 2.34 (ss_hot), 1.26 mV (ff_hot), at most 4, once the clock driver and the cross devices had followed (`doc/failures.md`). |
