@@ -1,7 +1,8 @@
 hold feedthrough of the core alone: the held differential against a line step in hold
 * tp and tn come from level sources through the buffer's output, 80 ohm with 150 fF, as in the
 * core's droop deck. The line sits at the top level (+200 mV across tp and tn) and, in the ninth
-* hold, steps to the bottom level 0.25 ns after the opening and back before the next track.
+* hold, steps to the bottom level about 0.25 ns after the opening (0.17 to 0.29 ns over the corners,
+* as phi falls later at ss) and back before the next track.
 * From the tenth hold it sits at the bottom level, and in the fourteenth it steps to the top and
 * back. Each step's hold is read where the ADC reads, 3 ns after the opening, against the hold
 * before it, which tracked the same level: the difference over the step at tp - tn is the
