@@ -37,6 +37,12 @@ export FAST_LIB_FILES       = $(SKY130HD_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN  = 0.05
 export SETUP_SLACK_MARGIN = 0.05
 
+# Clock tree on the gated clock only. clk itself reaches just pd's two synchroniser flip-flops
+# and the clock gate, which need no tree; the stock tree there (clkbuf_16 stages and the delay
+# buffers that match the gated branch's latency) would keep running in power-down, about
+# 120 uA at 100 MHz against the IP's 50 uA. The flow's hold repair takes up the skew.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -clk_nets gated_clk
+
 # The SDC times every port against clk at the clk port (the analog cells take clk there too),
 # not against the mean register arrival, so the flow's own repair after the clock tree serves
 # and no POST_CTS_TCL re-reading of the SDC is needed.

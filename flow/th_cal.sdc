@@ -13,11 +13,12 @@ set_timing_derate -late 1.05
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X [all_inputs]
 set_load 0.005 [all_outputs]
 
-# rst_n, cal_req and bias_ok are asynchronous and each is synchronised inside by two flip-flops:
-# no setup or hold relation to clk, only a bound on the wire into the first stage. The zero
-# input delay only ties them to clk (so that no port is left unclocked): the max-delay bound
-# replaces the setup check and the hold check is dropped.
-set async_inputs [get_ports {rst_n cal_req bias_ok}]
+# rst_n, cal_req, pd and bias_ok are asynchronous. cal_req, pd and bias_ok are each synchronised
+# inside by two flip-flops; rst_n's release reaches the gated flip-flops while their clock is
+# stopped, and pd's synchroniser restarts it. No setup or hold relation to clk, only a bound on
+# the wire into the first stage. The zero input delay only ties them to clk (so that no port is
+# left unclocked): the max-delay bound replaces the setup check and the hold check is dropped.
+set async_inputs [get_ports {rst_n cal_req pd bias_ok}]
 set_input_delay -clock clk 0.0 $async_inputs
 set_max_delay 2.0 -ignore_clock_latency -from $async_inputs
 set_false_path -hold -from $async_inputs

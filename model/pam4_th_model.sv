@@ -16,6 +16,7 @@
 
 // BIAS
 // bias_ok rises a fixed time after the supply comes up; a supply drop restarts it from off.
+// Power-down turns it off as a supply drop does (its vdd_up is the supply and not pd).
 module th_bias_model #(
     parameter real STARTUP_NS = 200.0  // constant-gm core, V/R reference and their start-up
 ) (
@@ -164,6 +165,7 @@ module pam4_th_model (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       cal_req,
+    input  logic       pd,             // power-down: th_bias off, th_cal stops its clock
     input  logic       vdd_up,         // supply present: th_bias starts when it rises
     input  real        v_in,           // line: half the open-circuit differential, V
     output real        v_out,          // outp - outn, V
@@ -184,13 +186,14 @@ module pam4_th_model (
   real  step_mv;
   real  out_mv;
 
-  th_bias_model   bias   (.vdd_up, .bias_ok);
+  th_bias_model   bias   (.vdd_up(vdd_up & ~pd), .bias_ok);
   th_clkdrv_model clkdrv (.clk, .phi, .phib);
   th_dac_model    dac    (.trim, .dac_mv);
   th_inbuf_model  inbuf  (.v_pin(v_in), .dac_mv, .tp_mv, .step_mv);
   th_core_model   core   (.phi, .phib, .tp_mv, .step_mv, .out_mv);
   th_comp_model   comp   (.clk, .en(comp_en), .swap, .in_mv(out_mv), .q(comp_q));
-  th_cal          cal    (.clk, .rst_n, .cal_req, .comp_q, .bias_ok, .trim, .comp_en, .swap, .cal_done);
+  th_cal          cal    (.clk, .rst_n, .cal_req, .pd, .comp_q, .bias_ok, .trim, .comp_en, .swap,
+                          .cal_done);
 
   assign v_out = out_mv * 1.0e-3;
 

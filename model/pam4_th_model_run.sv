@@ -17,6 +17,7 @@ module pam4_th_model_run;
   logic       clk = 1'b0;
   logic       rst_n = 1'b0;
   logic       cal_req = 1'b0;
+  logic       pd = 1'b0;               // never powered down here
   logic       vdd_up = 1'b1;
   real        v_in = 0.0;
   real        v_out;

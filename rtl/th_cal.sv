@@ -5,6 +5,7 @@ module th_cal (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       cal_req,
+    input  logic       pd,
     input  logic       comp_q,
     input  logic       bias_ok,
     output logic [7:0] trim,
@@ -20,16 +21,35 @@ module th_cal (
 
   typedef enum logic [1:0] {DONE, WAIT_BIAS, SETTLE, SEARCH} state_t;
 
-  // RESET SYNCHRONISER
-  logic [1:0] reset_sync;
-  logic       reset_n;
+  // POWER-DOWN SYNCHRONISER AND CLOCK GATE
+  // Only these two flip-flops and the gate run on the free clk. Reset counts as power-down, so the
+  // gated clock is stopped while rst_n is low and its first edge comes with the third clk edge
+  // after the release.
+  logic [1:0] pd_sync;
+  logic       power_down;
+  logic       asleep;                  // the sequencer has taken power_down
+  logic       clock_on;
+  logic       gated_clk;
 
   always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) reset_sync <= 2'b00;
-    else        reset_sync <= {reset_sync[0], 1'b1};
+    if (!rst_n) pd_sync <= 2'b11;
+    else        pd_sync <= {pd_sync[0], pd};
   end
 
-  assign reset_n = reset_sync[1];
+  assign power_down = pd_sync[1];
+
+  // The clock stops only once the sequencer has seen an edge with power_down set, and restarts as
+  // soon as power_down falls. The gate's latch holds the enable through each high phase.
+  assign clock_on = ~(power_down & asleep);
+
+  sky130_fd_sc_hd__dlclkp_1 clock_gate (
+      .GCLK(gated_clk),
+      .GATE(clock_on),
+      .CLK (clk)
+  );
+
+  // Every flip-flop below runs on gated_clk. rst_n reaches them directly: its release cannot meet
+  // one of their clock edges, since their clock is stopped then.
 
   // INPUT SYNCHRONISERS
   logic [2:0] request_sync;            // two stages and the previous value
@@ -38,9 +58,14 @@ module th_cal (
   logic       request_arriving;
   logic       bias_ready;
 
-  always_ff @(posedge clk or negedge reset_n) begin
-    if (!reset_n) begin
+  always_ff @(posedge gated_clk or negedge rst_n) begin
+    if (!rst_n) begin
       request_sync <= 3'b000;
+      bias_sync    <= 2'b00;
+    end else if (power_down) begin
+      // The clock may stop after this edge: bias_ok falls in power-down, so no 1 may be carried
+      // into the wake, and a cal_req level held across it is no edge.
+      request_sync <= 3'b111;
       bias_sync    <= 2'b00;
     end else begin
       request_sync <= {request_sync[1:0], cal_req};
@@ -78,8 +103,13 @@ module th_cal (
   assign final_sum = {2'b00, first_code} + {2'b00, decided_code} + 9'd2;
 
   // SEQUENCER
-  always_ff @(posedge clk or negedge reset_n) begin
-    if (!reset_n) begin
+  always_ff @(posedge gated_clk or negedge rst_n) begin
+    if (!rst_n) asleep <= 1'b1;
+    else        asleep <= power_down;
+  end
+
+  always_ff @(posedge gated_clk or negedge rst_n) begin
+    if (!rst_n) begin
       state      <= WAIT_BIAS;
       count      <= '0;
       bit_index  <= 3'd6;
@@ -89,7 +119,8 @@ module th_cal (
       comp_en    <= 1'b0;
       swap       <= 1'b0;
       cal_done   <= 1'b0;
-    end else if (request_edge) begin
+    end else if (power_down || request_edge) begin
+      // Power-down aborts like a request and keeps the trim; the wake then waits for the bias.
       state     <= WAIT_BIAS;
       count     <= '0;
       bit_index <= 3'd6;
@@ -120,7 +151,15 @@ module th_cal (
         end
 
         SEARCH: begin
-          if (count != 4'(BIT_CYCLES - 1)) begin
+          if (!bias_ready) begin
+            // Bias lost: the decisions so far are void; start again once it is back.
+            state     <= WAIT_BIAS;
+            count     <= '0;
+            bit_index <= 3'd6;
+            code      <= FIRST_TRIAL;
+            comp_en   <= 1'b0;
+            swap      <= 1'b0;
+          end else if (count != 4'(BIT_CYCLES - 1)) begin
             count <= count + 4'd1;
           end else begin
             count <= '0;
@@ -149,6 +188,14 @@ module th_cal (
                 cal_done <= 1'b1;
               end
             end
+          end
+        end
+
+        // A supply dip drops bias_ok: a calibration follows its return.
+        DONE: begin
+          if (!bias_ready) begin
+            state    <= WAIT_BIAS;
+            cal_done <= 1'b0;
           end
         end
 

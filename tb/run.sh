@@ -6,11 +6,15 @@
 cd "$(dirname "$0")/.." || exit 1
 mkdir -p build/tb
 
+# th_cal's clock gate comes from the kit's functional Verilog, read as a library.
+kit="${PDK_ROOT:?PDK_ROOT is not set}/sky130A/libs.ref/sky130_fd_sc_hd/verilog"
+
 run_bench() {
     name=$1
     figure=$2
     shift 2
-    iverilog -g2012 -o "build/tb/$name.vvp" rtl/th_cal.sv "$@" "tb/$name.sv" || exit 1
+    iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -l "$kit/primitives.v" -l "$kit/sky130_fd_sc_hd.v" \
+        -o "build/tb/$name.vvp" rtl/th_cal.sv "$@" "tb/$name.sv" || exit 1
     vvp -n "build/tb/$name.vvp" > "build/tb/$name.log" 2>&1
     cat "build/tb/$name.log"
     grep -q "^$figure = [0-9]" "build/tb/$name.log" || { echo "tb/$name.sv printed no $figure" >&2; exit 1; }

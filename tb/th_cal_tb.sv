@@ -11,10 +11,13 @@ module th_cal_tb;
   localparam real CLK_NS = 10.0;
   localparam int MIN_CAL_CYCLES = 16 + 2 * 7 * 4;
   localparam int RAMP_CYCLES = 25;     // reset held over a supply ramp, longer than the bias start-up
+  localparam real WAKE_LIMIT_NS = 3000.0;  // pd's fall to cal_done
+  localparam logic [7:0] MID_SCALE = 8'd128;
 
   logic       clk = 1'b0;
   logic       rst_n = 1'b0;
   logic       cal_req = 1'b0;
+  logic       pd = 1'b0;
   logic       vdd_up = 1'b1;           // supply up from time 0
   real        v_in = 0.0;              // line idle
   real        v_out;
@@ -28,8 +31,30 @@ module th_cal_tb;
 
   pam4_th_model dut (.*);
 
-  always #(CLK_NS / 2.0) clk = ~clk;
+  // The clock can be stopped (in either level) and restarted on its own grid.
+  bit clk_running = 1'b1;
+  always #(CLK_NS / 2.0) if (clk_running) clk = ~clk;
   always @(posedge clk) cycle <= cycle + 1;
+
+  // GATED CLOCK
+  // Edges of th_cal's gated clock, and those of them that came with the synchronised pd set.
+  int gated_edges = 0;
+  int power_down_edges = 0;
+  always @(posedge dut.cal.gated_clk) begin
+    gated_edges++;
+    if (dut.cal.power_down === 1'b1) power_down_edges++;
+  end
+
+  // UNKNOWN OUTPUTS
+  // Every output of th_cal, from the first reset on, whenever one changes. An unknown bit makes
+  // the parity unknown (Icarus 13's $isunknown misreads a concatenation).
+  bit watch_outputs = 1'b0;
+  always @(trim, cal_done, dut.comp_en, dut.swap)
+    if (watch_outputs && (^{trim, cal_done, dut.comp_en, dut.swap}) === 1'bx) begin
+      failures++;
+      $display("FAIL at %0t ns: unknown output, trim %b cal_done %b comp_en %b swap %b", $time,
+               trim, cal_done, dut.comp_en, dut.swap);
+    end
 
   task automatic set_param(input string name, input real value);
     if (!dut.set_param(name, value)) begin
@@ -273,11 +298,345 @@ module th_cal_tb;
     end
   endtask
 
+  // POWER-DOWN STEPS
+  // The code a calibration from reset gives for these offsets; the calibration ends done.
+  task automatic reference_trim(input real channel_mv, input real comparator_mv,
+                                output logic [7:0] code);
+    int cycles;
+    set_offsets(channel_mv, comparator_mv);
+    reset_pulse();
+    wait_done(400, cycles);
+    check(cal_done === 1'b1, "no cal_done in the reference calibration");
+    code = trim;
+  endtask
+
+  // pd's rise, off the clock edges, and the abort: synchroniser, then one gated edge.
+  task automatic enter_power_down(input string what, output logic [7:0] kept);
+    int edges_before;
+    logic [7:0] at_rise;
+    edges_before = power_down_edges;
+    #3 pd = 1'b1;
+    at_rise = trim;
+    repeat (4) @(posedge clk);
+    #1;
+    kept = trim;
+    check(power_down_edges > edges_before,
+          $sformatf("%s: th_cal saw no clock edge with pd set", what));
+    check(cal_done === 1'b0 && dut.comp_en === 1'b0 && dut.swap === 1'b0,
+          $sformatf("%s: pd leaves cal_done %b comp_en %b swap %b", what, cal_done, dut.comp_en,
+                    dut.swap));
+    check(kept === at_rise, $sformatf("%s: trim %0d at pd's rise, %0d after", what, at_rise, kept));
+  endtask
+
+  // Power-down held: the gated clock stopped, the outputs still.
+  task automatic hold_power_down(input string what, input int cycles, input logic [7:0] kept);
+    int edges_before;
+    edges_before = gated_edges;
+    repeat (cycles) @(posedge clk);
+    #1;
+    check(gated_edges == edges_before,
+          $sformatf("%s: %0d gated clock edges in power-down", what, gated_edges - edges_before));
+    check(trim === kept && cal_done === 1'b0 && dut.comp_en === 1'b0 && dut.swap === 1'b0,
+          $sformatf("%s: in power-down trim %0d (kept %0d) cal_done %b comp_en %b", what, trim, kept,
+                    cal_done, dut.comp_en));
+  endtask
+
+  // pd's fall: the bias restarts, and a whole calibration must give the reference code.
+  task automatic leave_power_down(input string what, input logic [7:0] kept,
+                                  input logic [7:0] expected);
+    int cycles;
+    #3 pd = 1'b0;
+    wait (dut.bias_ok === 1'b1);
+    check(trim === kept && cal_done === 1'b0,
+          $sformatf("%s: trim %0d before the bias is up, kept %0d", what, trim, kept));
+    wait_done(600, cycles);
+    wake_end(what, expected);
+  endtask
+
+  // The end of a calibration that follows a wake or a lost bias.
+  task automatic wake_end(input string what, input logic [7:0] expected);
+    real residual;
+    check(cal_done === 1'b1, $sformatf("%s: no cal_done", what));
+    check(trim === expected, $sformatf("%s: trim %0d, a reset gives %0d", what, trim, expected));
+    held_mv(residual);
+    check(residual <= HALF_LSB_MV && residual >= -HALF_LSB_MV,
+          $sformatf("%s: residual %0.3f mV", what, residual));
+  endtask
+
+  // POWER-DOWN IN EACH PHASE OF A CALIBRATION
+  // The offset moves while the IP is off; pd's fall must calibrate as a reset does, within
+  // WAKE_LIMIT_NS.
+  task automatic power_down_in(input int phase);
+    string      names [5] = '{"waiting for bias", "settling", "first search", "second search", "done"};
+    string      what;
+    logic [7:0] expected;
+    logic [7:0] kept;
+    int         cycles;
+    longint     fall_cycle;
+    what = {"pd while ", names[phase]};
+    reference_trim(ideal_code_mv(77.3), 2.5, expected);
+    set_offsets(ideal_code_mv(18.6), -1.2);
+    case (phase)
+      0: begin
+        reset_with_late_bias(30);
+        repeat (5) @(posedge clk);
+        check(dut.bias_ok === 1'b0, {what, ": the bias is already up"});
+      end
+      1: begin
+        reset_pulse();
+        wait (dut.bias_ok === 1'b1);
+        repeat (8) @(posedge clk);
+        check(trim == 8'd129 && dut.comp_en === 1'b0, {what, ": not settling"});
+      end
+      2: begin
+        reset_pulse();
+        wait (dut.comp_en === 1'b1);
+        repeat (3) @(trim);
+      end
+      3: begin
+        reset_pulse();
+        wait (dut.swap === 1'b1);
+        repeat (3) @(trim);
+      end
+      default: begin
+        reset_pulse();
+        wait_done(400, cycles);
+      end
+    endcase
+    enter_power_down(what, kept);
+    set_offsets(ideal_code_mv(77.3), 2.5);
+    hold_power_down(what, 40, kept);
+    fall_cycle = cycle;
+    leave_power_down(what, kept, expected);
+    cycles = cycle - fall_cycle;
+    $display("cycles from pd's fall, pd while %s: %0d", names[phase], cycles);
+    check(cycles >= dut.bias.STARTUP_NS / CLK_NS + MIN_CAL_CYCLES,
+          $sformatf("%s: cal_done %0d cycles after pd's fall, shorter than a start-up", what, cycles));
+    check(cycles * CLK_NS <= WAKE_LIMIT_NS, $sformatf("%s: %0d cycles from pd's fall", what, cycles));
+  endtask
+
+  // BIAS_OK FALLING LATE IN POWER-DOWN
+  // The bias's own turn-off outlasts the abort: the bias synchroniser must not carry its last 1
+  // into the wake, or the calibration starts before the bias is up again.
+  task automatic late_bias_fall();
+    string      what = "bias_ok falling after the clock stops";
+    logic [7:0] expected;
+    logic [7:0] kept;
+    int         cycles;
+    longint     fall_cycle;
+    reference_trim(ideal_code_mv(29.9), 0.3, expected);
+    force dut.cal.bias_ok = 1'b1;
+    enter_power_down(what, kept);
+    repeat (4) @(posedge clk);
+    release dut.cal.bias_ok;
+    hold_power_down(what, 20, kept);
+    fall_cycle = cycle;
+    leave_power_down(what, kept, expected);
+    cycles = cycle - fall_cycle;
+    check(cycles >= dut.bias.STARTUP_NS / CLK_NS + MIN_CAL_CYCLES,
+          $sformatf("%s: cal_done %0d cycles after pd's fall, shorter than a start-up", what, cycles));
+  endtask
+
+  // PD PULSES SHORTER THAN A CLOCK PERIOD
+  // Width and start before a rising clk edge: a pulse across the edge reaches th_cal, one between
+  // edges does not, but the bias drops with either. Both must end in a new calibration.
+  task automatic short_pulses();
+    real        width [4] = '{3.0, 0.4, 3.0, 8.0};
+    real        early_ns [4] = '{1.0, 0.2, 4.5, 9.0};
+    string      what;
+    logic [7:0] expected;
+    int         edges_before;
+    int         cycles;
+    reference_trim(ideal_code_mv(51.8), -3.3, expected);
+    foreach (width[i]) begin
+      what = $sformatf("pd pulse of %0.1f ns from %0.1f ns before clk", width[i], early_ns[i]);
+      repeat (5) @(posedge clk);
+      edges_before = power_down_edges;
+      #(CLK_NS - early_ns[i]) pd = 1'b1;
+      #(width[i]) pd = 1'b0;
+      repeat (5) @(posedge clk);
+      #1;
+      $display("%s: %0s th_cal", what, power_down_edges > edges_before ? "reaches" : "misses");
+      check(cal_done === 1'b0 && dut.comp_en === 1'b0,
+            $sformatf("%s: cal_done %b with the bias down", what, cal_done));
+      wait_done(600, cycles);
+      wake_end(what, expected);
+    end
+  endtask
+
+  // REQUEST DURING POWER-DOWN
+  // A pulse inside power-down and a rise held across pd's fall are both ignored: one calibration
+  // follows the wake, and cal_done stays high after it.
+  task automatic request_in_power_down();
+    string      what = "cal_req in power-down";
+    logic [7:0] expected;
+    logic [7:0] kept;
+    reference_trim(ideal_code_mv(95.1), 0.7, expected);
+    enter_power_down(what, kept);
+    check(kept === expected, $sformatf("%s: trim %0d kept, calibrated %0d", what, kept, expected));
+    #2 cal_req = 1'b1;
+    repeat (3) @(posedge clk);
+    #2 cal_req = 1'b0;
+    hold_power_down(what, 10, kept);
+    #2 cal_req = 1'b1;
+    hold_power_down(what, 10, kept);
+    leave_power_down(what, kept, expected);
+    repeat (120) @(posedge clk);
+    check(cal_done === 1'b1, {what, ": the held request restarted the calibration"});
+    #2 cal_req = 1'b0;
+    repeat (10) @(posedge clk);
+    check(cal_done === 1'b1 && trim === expected, {what, ": cal_req's fall moved the outputs"});
+  endtask
+
+  // RESET DURING POWER-DOWN
+  // Reset sets mid-scale at once; released in power-down, the clock stays stopped until pd falls.
+  // Then reset held across pd's fall: the calibration follows its release.
+  task automatic reset_in_power_down();
+    string      what = "reset in power-down";
+    logic [7:0] expected;
+    logic [7:0] kept;
+    int         cycles;
+    reference_trim(ideal_code_mv(8.4), 4.1, expected);
+    enter_power_down(what, kept);
+    #2 rst_n = 1'b0;
+    #1;
+    check(trim === MID_SCALE && cal_done === 1'b0 && dut.comp_en === 1'b0 && dut.swap === 1'b0,
+          $sformatf("%s: trim %0d cal_done %b", what, trim, cal_done));
+    repeat (3) @(negedge clk);
+    rst_n = 1'b1;
+    hold_power_down(what, 20, MID_SCALE);
+    leave_power_down(what, MID_SCALE, expected);
+    what = "reset across pd's fall";
+    enter_power_down(what, kept);
+    #2 rst_n = 1'b0;
+    repeat (3) @(negedge clk);
+    #3 pd = 1'b0;
+    repeat (40) @(posedge clk);
+    #1;
+    check(trim === MID_SCALE && cal_done === 1'b0, {what, ": reset does not hold"});
+    rst_n = 1'b1;
+    wait_done(400, cycles);
+    check(cycles <= 100, $sformatf("%s: %0d cycles from the release, bias up", what, cycles));
+    wake_end(what, expected);
+  endtask
+
+  // CLOCK STOPPED IN POWER-DOWN
+  // pd rises with clk stopped low; clk restarts in power-down and stops again, high; pd falls and
+  // the bias comes up with clk stopped; then pd pulses inside one stop, longer and shorter than the
+  // bias start-up.
+  task automatic clock_stopped();
+    string      what = "pd with clk stopped";
+    logic [7:0] expected;
+    logic [7:0] calibrated;
+    logic [7:0] kept;
+    int         cycles;
+    reference_trim(ideal_code_mv(110.45), 1.6, expected);
+    reference_trim(ideal_code_mv(62.2), -0.9, calibrated);
+    @(negedge clk);
+    #1 clk_running = 1'b0;
+    #50 pd = 1'b1;
+    #500;
+    check(cal_done === 1'b1 && trim === calibrated, {what, ": outputs moved with clk stopped"});
+    clk_running = 1'b1;
+    repeat (4) @(posedge clk);
+    #1;
+    kept = trim;
+    check(kept === calibrated && cal_done === 1'b0 && dut.comp_en === 1'b0,
+          {what, ": no power-down after clk restarts"});
+    hold_power_down(what, 20, kept);
+    set_offsets(ideal_code_mv(110.45), 1.6);
+    @(posedge clk);
+    #1 clk_running = 1'b0;
+    #300 pd = 1'b0;
+    #(dut.bias.STARTUP_NS + 500.0);
+    check(trim === kept && cal_done === 1'b0, {what, ": outputs moved with clk stopped"});
+    clk_running = 1'b1;
+    wait_done(400, cycles);
+    check(cycles <= 100, $sformatf("%s: %0d cycles after clk restarts, bias up", what, cycles));
+    wake_end(what, expected);
+
+    what = "pd pulse inside a clk stop, longer than the bias start-up";
+    @(negedge clk);
+    #1 clk_running = 1'b0;
+    #20 pd = 1'b1;
+    #100 pd = 1'b0;
+    #(dut.bias.STARTUP_NS + 100.0);
+    clk_running = 1'b1;
+    repeat (20) @(posedge clk);
+    #1;
+    check(cal_done === 1'b1 && trim === expected, {what, ": outputs moved"});
+
+    what = "pd pulse inside a clk stop, shorter than the bias start-up";
+    @(negedge clk);
+    #1 clk_running = 1'b0;
+    #20 pd = 1'b1;
+    #30 pd = 1'b0;
+    #50 clk_running = 1'b1;
+    repeat (4) @(posedge clk);
+    #1;
+    check(cal_done === 1'b0, {what, ": cal_done high with the bias down"});
+    wait_done(600, cycles);
+    wake_end(what, expected);
+  endtask
+
+  // BIAS LOST MID-CALIBRATION
+  // A supply dip drops bias_ok in each phase: the calibration aborts within three cycles and a
+  // whole one follows the bias's return.
+  task automatic bias_loss_in(input int phase);
+    string      names [4] = '{"settling", "first search", "second search", "done"};
+    string      what;
+    logic [7:0] expected;
+    int         cycles;
+    longint     return_cycle;
+    what = {"bias lost while ", names[phase]};
+    reference_trim(ideal_code_mv(44.44), -1.8, expected);
+    if (phase != 3) reset_pulse();
+    case (phase)
+      0: begin
+        wait (dut.bias_ok === 1'b1);
+        repeat (8) @(posedge clk);
+      end
+      1: begin
+        wait (dut.comp_en === 1'b1);
+        repeat (3) @(trim);
+      end
+      2: begin
+        wait (dut.swap === 1'b1);
+        repeat (3) @(trim);
+      end
+      default: ;
+    endcase
+    #3 vdd_up = 1'b0;
+    repeat (3) @(posedge clk);
+    #1;
+    check(cal_done === 1'b0 && dut.comp_en === 1'b0 && dut.swap === 1'b0,
+          $sformatf("%s: cal_done %b comp_en %b swap %b", what, cal_done, dut.comp_en, dut.swap));
+    repeat (10) @(posedge clk);
+    #3 vdd_up = 1'b1;
+    wait (dut.bias_ok === 1'b1);
+    return_cycle = cycle;
+    wait_done(400, cycles);
+    check(cycle - return_cycle >= MIN_CAL_CYCLES,
+          $sformatf("%s: cal_done %0d cycles after the bias returns", what, cycle - return_cycle));
+    wake_end(what, expected);
+  endtask
+
+  task automatic power_down();
+    for (int phase = 0; phase < 5; phase++) power_down_in(phase);
+    late_bias_fall();
+    short_pulses();
+    request_in_power_down();
+    reset_in_power_down();
+    clock_stopped();
+    for (int phase = 0; phase < 4; phase++) bias_loss_in(phase);
+  endtask
+
   // SEQUENCE
   initial begin
     ideal_model();
     set_offsets(0.0, 0.0);
     repeat (3) @(negedge clk);
+    watch_outputs = 1'b1;
     rst_n = 1'b1;
     wait (dut.bias_ok === 1'b1);
     sweep_fractions();
@@ -287,6 +646,7 @@ module th_cal_tb;
     handshake();
     full_scale();
     cycle_count();
+    power_down();
     $display("failures = %0d", failures);
     $finish;
   end

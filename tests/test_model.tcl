@@ -8,7 +8,10 @@ source [file join $root tests harness.tcl]
 
 cd $root
 file mkdir [file join $root build model]
-exec iverilog -g2012 -o $vvp rtl/th_cal.sv model/pam4_th_model.sv model/pam4_th_model_run.sv
+set kit [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd verilog]
+exec iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= \
+    -l [file join $kit primitives.v] -l [file join $kit sky130_fd_sc_hd.v] \
+    -o $vvp rtl/th_cal.sv model/pam4_th_model.sv model/pam4_th_model_run.sv
 
 proc run_case {name mode args} {
     global vvp cases

@@ -123,7 +123,7 @@ corner). `make layout` draws the sampling core (`layout/th_core.tcl`) into `buil
 | `rtl/th_cal.sv` | calibration logic |
 | `model/` | real-number model of pam4_th (one module per analog cell, around th_cal) and its runner |
 | `tb/` | self-checking logic bench (through the model) and reset test |
-| `flow/` | the logic through the stock OpenROAD flow on sky130hd: configuration, constraints, script |
+| `flow/` | the logic through the stock OpenROAD flow on sky130hd: configuration, constraints, script, and the power-down current estimate from its power report |
 | `benches/` | ngspice decks of the sign-off rows, the model and offset_mc command benches, the held-level measurement |
 | `runs/` | decks run outside the rows, with their configuration |
 | `signoff/` | the configurations (the channel, kind models; the drawn core, kind analog), the locked limits and the pending list |
