@@ -4,7 +4,7 @@ pam4_th bias reference, loop gain of the forcing amplifier by double injection
 * kick_vsg_v must stay well under the start-up PMOS threshold, or the kick is still on at the op.
 
 vdd vdd 0 {vdd}
-xref vdd 0 vota vn ibcg vbp_ref bias_ok th_bias_core
+xref vdd 0 0 vota vn ibcg vbp_ref bias_ok th_bias_core
 
 * BREAK
 vinj vn vota dc 0 ac 1
