@@ -31,19 +31,25 @@ layout: build/layout/th_core.gds
 build/layout/th_core.gds: layout/th_core.tcl
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/th_core.tcl
 
+# KIT CELLS IN THE LOGIC
+# th_cal instantiates the kit's clock gate: Icarus takes it from the kit's functional Verilog
+# (zero delay), read as a library so that only the cells used are elaborated.
+KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+KIT_CELLS := -DFUNCTIONAL -DUNIT_DELAY= -l $(KIT_VERILOG)/primitives.v -l $(KIT_VERILOG)/sky130_fd_sc_hd.v
+
 # LOGIC FOR D_COSIM
 cosim: $(COSIM)
 
 $(COSIM): rtl/th_cal.sv spice/th_cal_cosim.sv
 	@mkdir -p build/cosim
-	iverilog -g2012 -o $@ $^
+	iverilog -g2012 $(KIT_CELLS) -o $@ $^
 
 # REAL-NUMBER MODEL
 model: build/model/pam4_th_model.vvp
 
 build/model/pam4_th_model.vvp: rtl/th_cal.sv model/pam4_th_model.sv model/pam4_th_model_run.sv
 	@mkdir -p build/model
-	iverilog -g2012 -o $@ $^
+	iverilog -g2012 $(KIT_CELLS) -o $@ $^
 
 # CHANNEL AT THE TYPICAL CORNER
 channel: build
@@ -95,7 +101,7 @@ crossings: build
 JOBS ?= $(shell nproc)
 mismatch: build
 	@mkdir -p build/runs
-	signoff sim $(CONFIG) offset_mc startup comp -j $(JOBS) --samples 30 --corner tt,ss_cold,ss_hot,ff_hot --out build/runs/mismatch | tee build/runs/mismatch.log
+	signoff sim $(CONFIG) offset_mc startup comp wake_cm -j $(JOBS) --samples 30 --corner tt,ss_cold,ss_hot,ff_hot --out build/runs/mismatch | tee build/runs/mismatch.log
 
 # DATASHEET PLOTS
 # From the last sign-off run (build/signoff/pam4_th); gnuplot comes from Debian (gnuplot-nox), the

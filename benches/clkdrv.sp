@@ -4,12 +4,12 @@ pam4_th clock driver: switch-gate edges, phib skew and power into the real core
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}
 vddclk vddc 0 {vdd}
-xbias vdd 0 ibcg vbp bias_ok th_bias
+xbias vdd 0 0 ibcg vbp bias_ok th_bias
 
 * CLOCK: 100 MHz from 50 ohm with 100 ps edges
 vclk clks 0 pulse(0 {vdd} 1n 100p 100p 4.9n 10n)
 rclk clks clk 50
-xclk vddc 0 clk phi phib th_clkdrv
+xclk vddc 0 0 clk phi phib th_clkdrv
 
 * CORE AS THE LOAD, TRACK NODES HELD AT THE TRACK COMMON MODE THROUGH 80 OHM
 vcm cm 0 0.45

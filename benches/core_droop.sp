@@ -30,7 +30,7 @@ csourcen tn 0 150f
 .include $ROOT/build/xschem/th_clkdrv.spice
 vclk clks 0 pulse(0 {vdd} 0.5n 80p 80p 4.92n 10n)
 rclk clks clk 50
-xclk vdd 0 clk phi phib th_clkdrv
+xclk vdd 0 0 clk phi phib th_clkdrv
 
 * CORE AND ADC LOADS
 xdut vdd 0 tp tn phi phib vbp outp outn th_core

@@ -3,7 +3,7 @@ pam4_th trim DAC, differential DC output over every code
 
 .csparam vddc={vdd}
 vdd vdd 0 {vdd}
-xbias vdd 0 ibcg vbp_ref bias_ok th_bias
+xbias vdd 0 0 ibcg vbp_ref bias_ok th_bias
 
 * CG replica on ibcg
 xrep ibcg ibcg rrep rrep sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=2

@@ -11,7 +11,7 @@ hold droop with the top level held and the input at the opposite level
 
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}
-xbias vdd 0 ibcg vbp bias_ok th_bias
+xbias vdd 0 0 ibcg vbp bias_ok th_bias
 
 * LINE, AC COUPLING AND PADS
 vsp sp 0 pwl(0 0 0.2n 0 0.23n {vtop} 96n {vtop} 96.03n {-vtop})
@@ -28,8 +28,8 @@ vclk clks 0 pulse(0 {vdd} 0.5n 80p 80p 4.92n 10n)
 rclk clks clk 50
 
 * SIGNAL PATH
-xin vdd 0 inp inn tp tn ibcg th_inbuf
-xclk vdd 0 clk phi phib th_clkdrv
+xin vdd 0 0 inp inn tp tn ibcg th_inbuf
+xclk vdd 0 0 clk phi phib th_clkdrv
 xcore vdd 0 tp tn phi phib vbp outp outn th_core
 
 * TRIM DAC AT MID SCALE (128), AND LOADS

@@ -4,7 +4,7 @@ dc transfer of the input buffer, pins to tp and tn
 
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}
-xbias vdd 0 ibcg vbp bias_ok th_bias
+xbias vdd 0 0 ibcg vbp bias_ok th_bias
 
 * PINS AND PADS
 vsense 0 xs 0
@@ -12,7 +12,7 @@ iinp xs inp dc 0
 finn inn 0 vsense 1
 cpadp inp 0 200f
 cpadn inn 0 200f
-xin vdd 0 inp inn tp tn ibcg th_inbuf
+xin vdd 0 0 inp inn tp tn ibcg th_inbuf
 
 * TRIM DAC AT MID SCALE (128)
 vt0 t0 0 0

@@ -6,7 +6,7 @@ hold noise estimate from the track-mode noise at the hold nodes
 
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}
-xbias vdd 0 ibcg vbp bias_ok th_bias
+xbias vdd 0 0 ibcg vbp bias_ok th_bias
 
 * LINE, AC COUPLING AND PADS
 vsp sp 0 dc 0 ac 1
@@ -19,9 +19,9 @@ cpadp inp 0 200f
 cpadn inn 0 200f
 
 * SIGNAL PATH, TRACK
-xin vdd 0 inp inn tp tn ibcg th_inbuf
+xin vdd 0 0 inp inn tp tn ibcg th_inbuf
 vclk clk 0 {vdd}
-xclk vdd 0 clk phi phib th_clkdrv
+xclk vdd 0 0 clk phi phib th_clkdrv
 xcore vdd 0 tp tn phi phib vbp outp outn th_core
 
 * TRIM DAC AT MID SCALE (128), AND LOADS

@@ -7,7 +7,7 @@ pam4_th follower headroom: top PAM4 level held, trim at both ends
 
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}
-xbias vdd 0 ibcg vbp bias_ok th_bias
+xbias vdd 0 0 ibcg vbp bias_ok th_bias
 
 * LINE, AC COUPLING AND PADS
 rsp sp 0 50
@@ -20,9 +20,9 @@ itopp 0 inp {idc_top}
 itopn inn 0 {idc_top}
 
 * SIGNAL PATH
-xin vdd 0 inp inn tp tn ibcg th_inbuf
+xin vdd 0 0 inp inn tp tn ibcg th_inbuf
 vclk clk 0 {vdd}
-xclk vdd 0 clk phi phib th_clkdrv
+xclk vdd 0 0 clk phi phib th_clkdrv
 xcore vdd 0 tp tn phi phib vbp outp outn th_core
 cloadp outp 0 500f
 cloadn outn 0 500f

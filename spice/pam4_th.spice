@@ -1,16 +1,20 @@
 * pam4_th: differential PAM4 track-and-hold with start-up offset calibration
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.subckt pam4_th vdd vss inp inn clk rst_n cal_req outp outn cal_done
+.subckt pam4_th vdd vss inp inn clk rst_n cal_req pd outp outn cal_done
 + trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7
 
+* POWER-DOWN
+* One kit buffer drives pd to the analog cells; each makes its own complement.
+xbuffer_pd pd vss vss vdd vdd pd_a sky130_fd_sc_hd__buf_2
+
 * BIAS
-xbias vdd vss ibcg vbp_ref bias_ok th_bias
+xbias vdd vss pd_a ibcg vbp_ref bias_ok th_bias
 
 * SIGNAL PATH
-xinbuf vdd vss inp inn tp tn ibcg th_inbuf
+xinbuf vdd vss pd_a inp inn tp tn ibcg th_inbuf
 xdac vdd vss vbp_ref trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 tp tn th_dac
-xclock vdd vss clk phi phib th_clkdrv
+xclock vdd vss pd_a clk phi phib th_clkdrv
 xcore vdd vss tp tn phi phib vbp_ref outp outn th_core
 
 * COMPARATOR
@@ -37,9 +41,9 @@ cwire_clk clk vss 20f
 xbuffer_clk clk vss vss vdd vdd clk_logic sky130_fd_sc_hd__buf_2
 xbuffer_rst rst_n vss vss vdd vdd rst_n_logic sky130_fd_sc_hd__buf_2
 xbuffer_req cal_req vss vss vdd vdd cal_req_logic sky130_fd_sc_hd__buf_2
-abridge_in [clk_logic rst_n_logic cal_req_logic comp_q bias_ok]
-+ [clk_d rst_n_d cal_req_d comp_q_d bias_ok_d] to_digital
-acalibration [clk_d rst_n_d cal_req_d comp_q_d bias_ok_d]
+abridge_in [clk_logic rst_n_logic cal_req_logic pd_a comp_q bias_ok]
++ [clk_d rst_n_d cal_req_d pd_d comp_q_d bias_ok_d] to_digital
+acalibration [clk_d rst_n_d cal_req_d pd_d comp_q_d bias_ok_d]
 + [trim7_d trim6_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d comp_en_d swap_d cal_done_d]
 + th_cal_logic
 abridge_out [trim7_d trim6_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d comp_en_d swap_d cal_done_d]

@@ -6,15 +6,16 @@ S {}
 E {}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -360 0 0 {name=p2 lab=vss}
+C {ipin.sym} -400 -340 0 0 {name=p6 lab=pd}
 C {ipin.sym} -400 -320 0 0 {name=p3 lab=clk}
 C {opin.sym} -400 -280 0 0 {name=p4 lab=phi}
 C {opin.sym} -400 -240 0 0 {name=p5 lab=phib}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=Mn0 L=0.15 W=1 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=Mn0 L=0.15 W=2 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 0 0 0 {name=l1 sig_type=std_logic lab=clk}
 C {lab_pin.sym} 20 -30 2 0 {name=l2 sig_type=std_logic lab=c0}
-C {lab_pin.sym} 20 30 2 0 {name=l3 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 30 2 0 {name=l3 sig_type=std_logic lab=gate0}
 C {lab_pin.sym} 20 0 2 0 {name=l4 sig_type=std_logic lab=vss}
-T {input stage, light load on clk} 60 40 0 0 0.2 0.2 {}
+T {input stage, a NAND with pdb: 2x in series for the same pull-down} 60 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=Mp0 L=0.15 W=2 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 300 0 0 {name=l5 sig_type=std_logic lab=clk}
 C {lab_pin.sym} 20 330 2 0 {name=l6 sig_type=std_logic lab=c0}
@@ -69,3 +70,27 @@ C {lab_pin.sym} 1620 330 2 0 {name=l38 sig_type=std_logic lab=phib}
 C {lab_pin.sym} 1620 270 2 0 {name=l39 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1620 300 2 0 {name=l40 sig_type=std_logic lab=vdd}
 T {4x the NMOS: phib rises 10 to 30 ps after phi falls; a longer gap dips the hold nodes and the outputs recover into hold} 1660 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=Mn0g L=0.15 W=2 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -20 600 0 0 {name=l101 sig_type=std_logic lab=pdb}
+C {lab_pin.sym} 20 570 2 0 {name=l102 sig_type=std_logic lab=gate0}
+C {lab_pin.sym} 20 630 2 0 {name=l103 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 600 2 0 {name=l104 sig_type=std_logic lab=vss}
+T {power-down gate: c0 held high, so phi stays low with clk running} 40 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 900 0 0 {name=Mp0g L=0.15 W=1 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -20 900 0 0 {name=l105 sig_type=std_logic lab=pdb}
+C {lab_pin.sym} 20 930 2 0 {name=l106 sig_type=std_logic lab=c0}
+C {lab_pin.sym} 20 870 2 0 {name=l107 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 900 2 0 {name=l108 sig_type=std_logic lab=vdd}
+T {holds c0 high in power-down} 40 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 600 0 0 {name=Mpdn L=0.15 W=0.42 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 380 600 0 0 {name=l109 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 420 570 2 0 {name=l110 sig_type=std_logic lab=pdb}
+C {lab_pin.sym} 420 630 2 0 {name=l111 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 420 600 2 0 {name=l112 sig_type=std_logic lab=vss}
+T {complement of pd} 440 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 900 0 0 {name=Mpdp L=0.15 W=0.84 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 380 900 0 0 {name=l113 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 420 930 2 0 {name=l114 sig_type=std_logic lab=pdb}
+C {lab_pin.sym} 420 870 2 0 {name=l115 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 420 900 2 0 {name=l116 sig_type=std_logic lab=vdd}
+T {complement of pd} 440 940 0 0 0.2 0.2 {}

@@ -7,7 +7,7 @@ model parameters: DC transfer of the signal path in track, and the weight of eac
 
 * SUPPLY AND BIAS
 vsupply vdd 0 {vdd}
-xbias vdd 0 ibcg vbp bias_ok th_bias
+xbias vdd 0 0 ibcg vbp bias_ok th_bias
 
 * LINE AND PADS
 * vdiff is the open-circuit differential level: half of it reaches a 100 ohm termination.
@@ -25,8 +25,8 @@ vclock clocks 0 {vdd}
 rclock clocks clk 50
 
 * SIGNAL PATH
-xinbuf vdd 0 padp padn tp tn ibcg th_inbuf
-xclock vdd 0 clk phi phib th_clkdrv
+xinbuf vdd 0 0 padp padn tp tn ibcg th_inbuf
+xclock vdd 0 0 clk phi phib th_clkdrv
 xcore vdd 0 tp tn phi phib vbp outp outn th_core
 xdac vdd 0 vbp t0 t1 t2 t3 t4 t5 t6 t7 tp tn th_dac
 

@@ -14,7 +14,7 @@ model parameters: pedestal, track settling and memory from line steps at the ope
 
 * SUPPLY AND BIAS
 vsupply vdd 0 {vdd}
-xbias vdd 0 ibcg vbp bias_ok th_bias
+xbias vdd 0 0 ibcg vbp bias_ok th_bias
 
 * LINE
 * Open-circuit levels of +-400 mV differential give +-200 mV across the terminated pins.
@@ -39,8 +39,8 @@ vclock clocks 0 PULSE(0 {vdd} 9.93n 100p 100p 4.9n 10n)
 rclock clocks clk 50
 
 * SIGNAL PATH
-xinbuf vdd 0 padp padn tp tn ibcg th_inbuf
-xclock vdd 0 clk phi phib th_clkdrv
+xinbuf vdd 0 0 padp padn tp tn ibcg th_inbuf
+xclock vdd 0 0 clk phi phib th_clkdrv
 xcore vdd 0 tp tn phi phib vbp outp outn th_core
 
 * TRIM DAC AT MID-SCALE (128)

@@ -42,8 +42,10 @@ vreset resets 0 0
 rreset resets rst_n 1k
 vrequest requests 0 0
 rrequest requests cal_req 1k
+vpowerdown powerdowns 0 0
+rpowerdown powerdowns pd 1k
 
-xdut vdd 0 padp padn clk rst_n cal_req outp outn cal_done
+xdut vdd 0 padp padn clk rst_n cal_req pd outp outn cal_done
 + trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 pam4_th
 
 * COUPLING AT THE OPERATING POINT

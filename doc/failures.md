@@ -28,6 +28,21 @@ Figures are from schematic runs of the named bench, unless an entry names the ex
   current drops the CG overdrive to 0.34 V at -40 C, and with gain and termination fixed the CG's
   share of the pin current is fixed near 0.63. Open: its RLM cost is about half the compression, and
   the channel's rlm row is met.
+- **Power-down: standard-Vt feed sources lost the feed.** A first power-down cut made the feed
+  sources pfet_01v8 (standard Vt), which leak well under 1 nA/um with the pins held below vdd,
+  against 0.2 uA/um for lvt at ff, 125 C. But the replica drives their gates from its own pin
+  node, about 0.4 V below vdd, where a standard-Vt device hardly conducts: R_t carried the whole
+  common-gate current, the pins fell by 0.17 V, the gain fell to 0.85 at ss_hot and the common-gate
+  pair left saturation at ff, 125 C (margin -108 mV, scratch runs of the buffer alone). Fix: the lvt
+  feed sources stay, with their sources moved behind the R_t header, so that in power-down their
+  source and drain sit at the held pin level.
+- **Power-down: the R_t header at L = 0.15 um leaked the pins up.** A 400 um header dropped 73 mV
+  at tt and lowered the pins with it; widened to 1600 um it dropped 13 to 27 mV, but at ff, 125 C its
+  own leakage (4.4 nA/um at L = 0.15 um) lifted the held pin level from 0.775 vdd to 0.86 vdd and
+  drew 7 uA. Fix: 2000 um at L = 0.18 um (0.13 nA/um at ff, 125 C, 1.2 times the resistance): 12 to
+  25 mV of drop, and the pins held within 35 mV of the holder's level. The drop still costs the
+  common-gate pair's saturation margin at ff, 1.62 V, 125 C (29.4 to 13.3 mV, `inbuf_dc` design
+  runs).
 
 ## Clock driver and sampling core (th_clkdrv, th_core)
 
