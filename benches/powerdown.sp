@@ -43,7 +43,7 @@ cadcn outn 0 500f
 
 .control
 set num_threads=1
-tran 20p 2000n
+tran 100p 2000n
 
 * POWER-DOWN
 * Whole clock periods, well after reset and the logic's clock gate have settled.

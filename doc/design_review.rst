@@ -183,3 +183,43 @@ Review of the plan for mismatch, layout and model
      - low
      - A circuit fault that the equations cannot follow.
      - Planted fault ``phib_wrong_stage``, caught by ``model_agreement``.
+
+Review of the landing and of the power-down plan
+------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F5
+     - On a 1 ms ramp at ff_hot bias_ok pulses high near vdd = 1.0 to 1.1 V with the currents at
+       0.41 to 0.44 of their final value; the PHY must hold rst_n until the supply is in range.
+     - high
+     - A supply check on a reference valid at low supply.
+     - ``startup``: own rows on the current at bias_ok's rise, the supply at which it rises, one
+       rise a ramp and a supply dip, each at every corner and under 16 samples.
+   * - G1
+     - The logic draws nothing in the transient, and its 41 flip-flops and a clock driver gated at
+       its last stage would take about 86 uA in power-down.
+     - high
+     - th_cal gates its own clock with the kit's clock gate; th_clkdrv is gated at its input.
+     - ``flow``: own row ``logic_pd_current`` from the flow's power report; ``powerdown`` and
+       ``pd_cells`` on the analog cells.
+   * - G2
+     - The pins' common mode cannot be held at its running level by the termination in
+       power-down, and a calibration right after wake meets its step.
+     - high
+     - R_t and the feed sources behind a header, the pins held near their running level by a
+       4 uA divider.
+     - ``wake_cm``: own rows at every corner and under 16 samples.
+   * - G4
+     - The constant-gm current rises about 10% from 1.62 to 1.8 V, so "0.9 of final" cannot hold
+       where bias_ok must rise.
+     - medium
+     - Each current judged against its settled value at the supply where bias_ok rises.
+     - ``startup``: a DC sweep of vdd gives those values; own row ``bias_ok_current``.

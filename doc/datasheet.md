@@ -9,9 +9,9 @@ PMOS source followers near 1.1 V common mode, each for a 500 fF load. At 100 MS/
 switch opens ten symbols later each period, so a pattern whose length is prime to ten is visited
 symbol by symbol in equivalent time.
 
-At reset release, and on every `cal_req`, the block cancels its own differential offset with the
-line idle, then raises `cal_done`. The trim code stays in force until the next calibration or
-reset.
+At reset release, on every `cal_req` and at every wake from power-down, the block cancels its own
+differential offset with the line idle, then raises `cal_done`. The trim code stays in force until
+the next calibration or reset, power-down included.
 
 Every figure on this page names the run that made it. "Sign-off run" is `signoff run
 signoff/pam4_th.toml` inside `make test` (CI) of revision 481f5ef (2026-12-24) on a clean clone: the sampling core
@@ -26,6 +26,7 @@ junction areas and estimated wire loads, and the calibration logic is co-simulat
 | clk | in | 100 MHz CMOS sampling clock, 50% duty; also clocks the calibration logic |
 | rst_n | in | active-low reset, asynchronous assert, synchronised release; release starts a calibration |
 | cal_req | in | a rising edge starts or restarts a calibration (synchronised, two flip-flops) |
+| pd | in | power-down, high: every block off, trim kept; its fall starts the bias and a calibration (synchronised, two flip-flops) |
 | outp, outn | out | held differential output, PMOS source followers, each for a 500 fF ADC load |
 | cal_done | out | low while a calibration runs, high when it has finished |
 | trim[7:0] | out | the trim code in force, in half steps (0.625 mV at the buffer output), for read-back |
@@ -45,10 +46,10 @@ junction areas and estimated wire loads, and the calibration logic is co-simulat
 
 ## Use
 
-**Power-up.** Release `rst_n` only once vdd is in range. On a slow (1 ms) supply ramp `bias_ok`
-can pulse high while the bias currents are still low (at ff and 125 C near vdd = 1.0 to 1.1 V, with
-the V/R current at 0.41 to 0.44 of its final value: `startup`, design runs at every corner, listed in
-`signoff/pending`); the logic, held in reset until vdd is in range, never sees that pulse.
+**Power-up.** `rst_n` may be released at any time. The bias holds `bias_ok` low until both of its
+currents have settled for the supply present and vdd has passed about 1.5 V, and the logic waits
+for `bias_ok` before it calibrates. A supply dip below 1.4 V drops `bias_ok`; the logic drops
+`cal_done` and calibrates again once the bias is back.
 
 **Coupling capacitors.** The pins' common mode settles through the PHY's coupling capacitors. In
 the power-up run (`make runs`: 1 us ramp, rst_n at its end, 100 nF, tt, first cut) the pins settled
