@@ -182,7 +182,7 @@ foreach run 1u 1m 10m pd op
   let okmiss = okend lt $&vddc/2
 * RISES OF BIAS_OK: at the first and the last, each current against its settled value at that supply
   let up = okhigh[1,n-1]*(1 - okhigh[0,n-2])
-  let rises = mean(up)*(n - 1)
+  let rises = floor(mean(up)*(n - 1) + 0.5)
   let tlast = vecmax(time[1,n-1]*up)
   let tfirst = vecmin(time[1,n-1] + 1*(1 - up))
   let erise = 0
@@ -207,11 +207,11 @@ foreach run 1u 1m 10m pd op
   let worsterr = erise*(erise ge worsterr) + worsterr*(worsterr gt erise)
   set werr = "$&worsterr"
   if $isop eq 0
-* DIP: bias_ok high before it, low during it, and high again for good after it
+* DIP: bias_ok high before it and low during it; its one rise comes after the supply returns
     let tdip = 0.5u
     let before = vecmin(okhigh + (time lt tdip - 0.1u) + (time gt tdip))
-    let during = vecmax((1 - okhigh)*(time gt tdip)*(time lt tdip + 1.1u))
-    let after = (tlast gt tdip + 50n)*(okend gt $&vddc/2)
+    let during = vecmax((1 - okhigh)*(time gt tdip)*(time lt tdip + 1.05u))
+    let after = (tfirst gt tdip + 1.05u)*(rises eq 1)*(okend gt $&vddc/2)
     let dipdrop = before*during*after
     set dipdrop = "$&dipdrop"
   else

@@ -51,7 +51,9 @@ currents have settled for the supply present and vdd has passed about 1.5 V, and
 for `bias_ok` before it calibrates. A supply dip below 1.4 V drops `bias_ok`; the logic drops
 `cal_done` and calibrates again once the bias is back.
 
-**Coupling capacitors.** The pins' common mode settles through the PHY's coupling capacitors. In
+**Coupling capacitors.** The pins' common mode settles through the PHY's coupling capacitors.
+This matters at power-up only: in power-down the pins are held near their running level, so a
+calibration right after wake is valid (see Power-down). In
 the power-up run (`make runs`: 1 us ramp, rst_n at its end, 100 nF, tt, first cut) the pins settled
 with a time constant of about 11 us; a calibration started 1 us after power-up gave code 162
 against 168 at the operating point. A calibration is valid only once the common mode has
@@ -73,6 +75,52 @@ nF). This time comes from the measured time constant; the run did not simulate t
 
 These cases are checked by the self-checking logic bench (`tb/th_cal_tb.sv`, through the
 real-number model).
+
+## Power-down
+
+`pd` high turns every block off between eye scans and keeps the trim code. The logic synchronises
+`pd` with two flip-flops on `clk` and then stops its own clock with the kit's clock gate, so only
+those two flip-flops and the gate keep switching. A calibration that is running when `pd` rises is
+abandoned: `cal_done`, `comp_en` and `swap` fall, the code in force stays, and `cal_req` is ignored
+until `pd` falls. On the fall of `pd` the bias starts as at power-up, and the logic waits for
+`bias_ok` and 16 cycles, then calibrates and raises `cal_done`. `rst_n` during power-down sets the
+code to 128 and keeps the clock stopped.
+
+In power-down:
+- The bias has both loops, its start-up and its amplifier off, `vbp_ref` and the common-gate bias
+  at vdd and `bias_ok` low.
+- The buffer's R_t strips and feed sources hang from a header that opens, and the switches in series
+  with R_pu open, so no DC path crosses the buffer. A divider of 500 kohm holds the header node, and
+  through R_t the pins, at 0.76 vdd, where the pins sit when running (0.74 to 0.78 vdd over the
+  corners). The pins then see about 280 ohm differential (the two R_t through their common node)
+  and about 90 kohm common mode.
+- The clock driver's first stage is a NAND with the complement of `pd`: `phi` stays low and the
+  switches open with `clk` running.
+- The DAC sources and the follower tops are off with `vbp_ref`. The hold nodes discharge through
+  the open switches to tp and tn, which R_L holds at vss, and `outp` and `outn` rest near vss.
+
+| Corner | Supply current, analog cells and kit buffers | Logic (estimate) | pd's fall to cal_done | Pins | Outputs |
+|---|---|---|---|---|---|
+| tt 1.8 V 27 C | 4.69 uA | | 1.25 us | 1.366 V | 0.4 mV |
+| ss 1.62 V -40 C | 3.94 uA | | 1.39 us | 1.230 V | 114 mV |
+| ss 1.62 V 125 C | 3.97 uA | | 1.53 us | 1.231 V | 0.1 mV |
+| ff 1.98 V 125 C | 18.9 uA | 11.9 uA | 1.17 us | 1.513 V | 0 mV |
+
+The analog figures are from the `powerdown` bench (a transient of the whole pam4_th with `pd`
+high and `clk` at 100 MHz, then `pd`'s fall with the line idle through 100 nF), in the sign-off
+run; th_core is extracted, the other cells are schematics. The logic draws nothing in that
+transient: its current is an estimate from OpenROAD's power report on the routed block with `pd`
+high, at the flow's fast Liberty (ff 1.95 V 100 C, scaled to 1.98 V), with the charge of `clk`'s
+own net added; sky130hd has no 125 C view, so leakage at 125 C is above it. Own rows hold the
+analog current at 36 uA and the logic's at 14 uA, within the 50 uA budget of the whole IP. At ff,
+125 C the clock driver's off devices take 10.8 uA of the analog total and the buffer 4.6 uA
+(`pd_cells`, each cell on its own supply).
+
+A calibration right after wake meets the pins still at their power-down level, since the coupling
+capacitors hold them for tens of microseconds. The `wake_cm` bench gives the error this leaves:
+the step of the pins' common mode at wake (-38 to +29 mV over the corners) times the held
+output's sensitivity to that common mode, at most 0.03 mV at the corners and 0.34 mV over 16
+mismatch samples at tt (own rows, at most 2 mV).
 
 ## Performance
 

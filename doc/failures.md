@@ -202,6 +202,23 @@ Figures are from schematic runs of the named bench, unless an entry names the ex
 - **DAC step 7% apart between design runs and sign-off.** signoff runs ngspice in HSPICE
   compatibility mode, which changes how W = 8 nf = 4 matches W = 2 nf = 1 of pfet_01v8. Fix: design
   runs use the same mode.
+- **Supply check read ok at 1.1 to 1.2 V (tt) with its inputs saying low.** The new check's tail
+  came from vn, which the amplifier rails high while the V/R loop lacks headroom; the tail current
+  grew, the pair was squeezed and the mirror flipped. Fix: the tail from the constant-gm mirror,
+  and the mirror's diode on the side that a squeezed pair pulls to "not ok".
+- **Bias power-down current of 5.5, then 1.85 uA, at ff, 125 C.** Standard-Vt PMOS at L = 0.15 um
+  leak about 0.2 uA/um there with the supply across them (1.8 pA/um at L = 0.35 um). Fix: L = 0.35 um
+  for every standard PMOS that is off in power-down; 11 nA now (`startup`, pd_ua).
+- **Supply-check trip spread of 33 mV sigma under mismatch (1.46 to 1.57 V).** The detector gives
+  only 0.067 V per volt of supply, so the comparator's offset is multiplied by about 15. Fix: pair
+  W 32 L 4 um, loads W 6 L 12 um, tail 5 uA; about 12 mV sigma now, 1.501 to 1.545 V over 16
+  samples at tt.
+- **Start-up bench: the constant-gm current 2 % low at the end of the start from pd's fall at
+  ss_cold.** Trapezoidal integration rang point to point on ibcg. Fix: the bench uses Gear. The
+  power-down bench met the same ringing as "timestep too small" at ff, 125 C, 0.7 us after pd's
+  fall, and uses Gear too.
+- **Start-up bench: dip_drop was 0 in 6 of 16 samples.** The count of bias_ok's rises, taken as a
+  mean times the number of points, came out just under 1. Fix: the count is rounded.
 
 ## Comparator (th_comp)
 
