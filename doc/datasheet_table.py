@@ -30,6 +30,9 @@ SOURCE = {
     "comp": "schematic",
     "logic": "Icarus",
     "flow": "OpenROAD, sky130hd",
+    "powerdown": "extracted core, logic co-simulated",
+    "pd_cells": "extracted core",
+    "wake_cm": "extracted core",
 }
 
 

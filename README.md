@@ -2,8 +2,10 @@
 
 pam4_th is a differential track-and-hold on SKY130 (sky130A, 1.8 V devices) that feeds the
 eye-monitor ADC of an automotive multi-gigabit Ethernet PHY. It samples a 1 GBd PAM4 line in
-equivalent time at 100 MS/s, and it cancels its own differential offset at every start-up and on
-request while the PHY holds the line in electrical idle.
+equivalent time at 100 MS/s, and it cancels its own differential offset at every start-up, on
+request and at every wake from power-down, while the PHY holds the line in electrical idle.
+Between eye scans `pd` turns it off to a few microamps, with the trim kept and the pins held near
+their running common mode, so the calibration right after wake is valid.
 
 The sampling core is an open-loop pair of nfet_01v8_lvt switches onto cap_mim_m3_1 hold
 capacitors. Half-size dummy switches, shorted across the hold node and driven by the inverted
@@ -28,7 +30,7 @@ inputs swapped.
  clk ─ th_clkdrv ─ phi, phib           th_comp: swap switches, StrongARM, SR latch ◄──────────┘
   │                                        │ comp_q           ▲ comp_en, swap
   └─ th_cal (SystemVerilog, Icarus in d_cosim) ◄── bias_ok ── th_bias: constant gm, bandgap V/R, start-up
-        ▲ rst_n, cal_req         ──► cal_done, trim[7:0]
+        ▲ rst_n, cal_req, pd     ──► cal_done, trim[7:0]
 ```
 
 The leaf cells are xschem schematics, the level above is the hand-written SPICE subcircuit
@@ -46,50 +48,62 @@ is `doc/datasheet.md`.
 The sampling core (th_core) is simulated from the extraction of its drawn layout (capacitance
 only); the other cells are schematic netlists with junction areas, with estimated wire loads on
 the routes between the cells. The run is `make test` (CI, `.ci/run`) on a clean clone of revision
-481f5ef, 2026-12-24: `signoff/th_core.toml` ends SIGNOFF PASS (DRC zero in both decks, LVS match,
-droop of the extracted core alone 10.48 uV/ns worst against 20, hold feedthrough 0.0132% worst
-against 0.1%), and `signoff/pam4_th.toml` ends SIGNOFF PASS. Corners are the four locked ones
-(tt 1.8 V 27 C; ss 1.62 V -40 C; ss 1.62 V 125 C; ff 1.98 V 125 C) and, where a row asks, -40, 27
-and 125 C of each; mismatch rows run 30 (offset_mc) or 16 fixed-seed samples at tt. "Worst" is the
-worst corner's or sample's figure. The datasheet (`doc/datasheet.md`) gives every row's least,
-typical and greatest value from the same run. The run took 17 minutes on 8 cores and 109
-CPU-minutes (the `user` of `time .ci/run`), against the 180 of the CI budget.
+b10ee22, 2026-12-24: `signoff/th_core.toml` ends SIGNOFF PASS (DRC zero in both decks, LVS match,
+droop of the extracted core alone 10.48 uV/ns worst against 20, hold feedthrough 0.0097% worst
+against 0.1%), and
+`signoff/pam4_th.toml` ends SIGNOFF PASS. Corners are the four locked ones (tt 1.8 V 27 C; ss 1.62 V
+-40 C; ss 1.62 V 125 C; ff 1.98 V 125 C) and, where a row asks, -40, 27 and 125 C of each; mismatch
+rows run 30 (offset_mc) or 16 fixed-seed samples at tt. "Worst" is the worst corner's or sample's
+figure. The run took 23 minutes on 8 cores and 149 CPU-minutes (the `user` of `time .ci/run`),
+against the 180 of the CI budget; a `make mismatch` run shared the machine at low priority. Each
+bench's share, from its run folders' times in that run (seconds of simulation, summed over its
+runs, inflated by the shared machine): offset_mc 3129, channel 1352, powerdown 890, startup 663,
+inbuf_dc 599, model 553, wake_cm 318, comp 249, dac_dc 212, droop 177, flow 141, ac 36, pd_cells
+10, stability 10, noise 6.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Track bandwidth, line to hold node | at least 1.2 GHz | 1.415 GHz | ss, 125 C | met, extracted core |
-| Residual offset after calibration (model with th_cal, 30 samples) | at most 4 mV | 0.611 mV | tt | met, model fed from extracted-core runs |
-| Droop of each hold node | at most 20 uV/ns | 8.52 uV/ns | ff, 125 C | met, extracted core |
-| Ratio of level mismatch | at least 0.97 | 0.9871 | ss_cold | met, extracted core, co-simulated logic |
+| Track bandwidth, line to hold node | at least 1.2 GHz | 1.421 GHz | ss, 125 C | met, extracted core |
+| Residual offset after calibration (model with th_cal, 30 samples) | at most 4 mV | 0.469 mV | tt | met, model fed from extracted-core runs |
+| Droop of each hold node | at most 20 uV/ns | 10.24 uV/ns | ff, 125 C | met, extracted core |
+| Ratio of level mismatch | at least 0.97 | 0.9858 | ss_cold | met, extracted core, co-simulated logic |
 | Calibration time from reset | at most 1.5 us | 0.772 us | ss_cold | met, extracted core, co-simulated logic |
-| Power, comparator idle | at most 30 mW | 22.19 mW | tt | met, extracted core |
-| Model agreement, four held levels | at most 5 mV | 3.89 mV | tt | met, model against extracted core |
-| Held eye at tt | at least 100 mV | 123.9 mV | tt | met, extracted core, co-simulated logic |
-| Held eye, every corner | at least 80 mV | 108.1 mV | ff_hot | met, extracted core, co-simulated logic |
-| Bias start-up to 5% | at most 2 us | 0.270 us | ss_cold | met, schematic |
-| Bias loop phase margin | at least 60 deg | 73.6 deg | ff_hot, -40 C | met, schematic |
+| Power, comparator idle | at most 30 mW | 21.74 mW | tt | met, extracted core |
+| Model agreement, four held levels | at most 5 mV | 3.83 mV | tt | met, model against extracted core |
+| Held eye at tt | at least 100 mV | 124.2 mV | tt | met, extracted core, co-simulated logic |
+| Held eye, every corner | at least 80 mV | 108.6 mV | ff_hot | met, extracted core, co-simulated logic |
+| Bias start-up to 5% | at most 2 us | 0.473 us | ss_hot | met, schematic |
+| Bias loop phase margin | at least 60 deg | 74.9 deg | ff_hot, -40 C | met, schematic |
 | Logic bench failures (through the model) | 0 | 0 | Icarus | met |
 | Unknown outputs after reset | 0 | 0 | Icarus | met |
-| Logic route violations; setup and hold slack | 0; at least 0 ns | 0; 1.27 ns; 0.14 ns | OpenROAD, sky130hd, slow and fast | met (no 125 C Liberty: see the datasheet) |
-| Offset before calibration (stretch, 30 samples) | at most 80 mV | 26.3 mV | tt | met, model |
+| Logic route violations; setup and hold slack | 0; at least 0 ns | 0; 0.52 ns; 0.08 ns | OpenROAD, sky130hd, slow and fast | met (no 125 C Liberty: see the datasheet) |
+| Offset before calibration (stretch, 30 samples) | at most 80 mV | 21.6 mV | tt | met, model |
 | Hold SNR (stretch, a .noise estimate) | at least 58 dB | 59.86 dB | ff_hot, 125 C | met, extracted core |
-| Input S11 to 1 GHz (stretch) | at most -10 dB | -15.53 dB | ff_hot | met, extracted core |
-| CG pair saturation margin (own row) | at least 0 mV | 29.4 mV | ff, 1.62 V, 125 C | met, schematic |
-| Trim range (own row) | at least 72 mV | 78.67 mV | ss_hot | met, schematic |
+| Input S11 to 1 GHz (stretch) | at most -10 dB | -15.68 dB | ff_hot | met, extracted core |
+| CG pair saturation margin (own row) | at least 0 mV | 29.3 mV | ff, 1.62 V, 125 C | met, schematic |
+| Trim range (own row) | at least 72 mV | 78.53 mV | ss_hot | met, schematic |
 | Comparator idle power (own row) | at most 10 uW | 2.86 uW | ff_hot | met, schematic |
-| Held memory, isi_mv (own row) | at most 4 mV | 2.34 mV | ss_hot | met, extracted core, co-simulated logic |
-| Hold feedthrough of the core alone (own row, th_core) | at most 0.1% | 0.0132% | ss_cold | met, extracted core |
+| Held memory, isi_mv (own row) | at most 4 mV | 2.41 mV | ss_cold | met, extracted core, co-simulated logic |
+| Hold feedthrough of the core alone (own row, th_core) | at most 0.1% | 0.0097% | ss_hot | met, extracted core |
+| Power-down current, analog cells and kit buffers, clk running (own row) | at most 36 uA | 18.9 uA | ff_hot | met, extracted core |
+| Power-down current, analog cells at DC (own row) | at most 36 uA | 17.4 uA | ff_hot | met, schematic |
+| Power-down current of the logic (own row, an estimate) | at most 14 uA | 11.9 uA | OpenROAD power report, ff 1.95 V 100 C | met |
+| pd's fall to cal_done (own row) | at most 3 us | 1.58 us | ss_hot | met, extracted core, co-simulated logic |
+| Offset error of a calibration right after wake (own row; 16 samples) | at most 2 mV | 0.029 mV; 0.32 mV | ff_hot; tt | met, extracted core |
+| bias_ok: current error at its rise, supply at its rise, rises per ramp, dip (own rows; 16 samples) | at most 0.1; at most 1.62 V; 1; 1 | 0.0008; 1.522 V (1.545 V); 1; 1 | every corner; tt | met, schematic |
 | Swap error of the comparator, 16 samples (own row) | at most 1 mV | 0.094 mV | tt | met, schematic |
-| Transistor residual after calibration, 30 samples (own row) | at most 4 mV | 0.600 mV | tt | met, extracted core, co-simulated logic |
-| Transistor against model after calibration, 30 samples (own row) | at most 1 mV | 0.202 mV | tt | met |
+| Transistor residual after calibration, 30 samples (own row) | at most 4 mV | 0.417 mV | tt | met, extracted core, co-simulated logic |
+| Transistor against model after calibration, 30 samples (own row) | at most 1 mV | 0.207 mV | tt | met |
 | Calibration time, 30 samples (own row) | at most 1.5 us | 0.772 us | tt | met, extracted core, co-simulated logic |
-| V/R reference: one stable state, full start, bias_ok, 16 samples (own rows) | see `signoff/pam4_th.toml` | 1 state; 1.000 of final; bias_ok in every start; trip 0.60 to 0.74; supply margin 139 mV | tt | met, schematic |
+| V/R reference: one stable state, full start, bias_ok, 16 samples (own rows) | see `signoff/pam4_th.toml` | 1 state; 1.000 of final; bias_ok in every start; trip 0.61 to 0.73; supply margin 257 mV | tt | met, schematic |
 
 The planted faults, each rerun in that run and each caught: `switch_narrow` (switches a third of
 their width, in schematic and layout: `track_bw`), `phib_wrong_stage` (the dummies' clock taken
-from the wrong inverter: `model_agreement`, 10.4 to 14.0 mV), `swap_not_inverted` (logic:
-`logic_bench`), and on the drawn core `cross_gate_swapped` (LVS) and `cancel_own_input` (the
-cancellation strips on each hold node's own input: `hold_feedthrough`, 1.22 to 1.33%).
+from the wrong inverter: `model_agreement`, 10.2 to 14.0 mV), `swap_not_inverted` (logic:
+`logic_bench`), `pu_switch_on` (the R_pu switches' gates on vss, so R_pu and R_L conduct in
+power-down: `pd_cells`, 1992 to 3193 uA), and on the drawn core `cross_gate_swapped` (LVS) and
+`cancel_own_input` (the cancellation strips on each hold node's own input: `hold_feedthrough`,
+1.22 to 1.33%).
 `make mismatch` on the same revision (30 samples at every corner, `doc/review.md`) met every
 mismatch row at every corner: the transistor residual at most 0.995 mV over 120 samples. Open items, with their reasons, are listed in `signoff/pending`, which CI prints.
 

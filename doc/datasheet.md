@@ -14,7 +14,8 @@ differential offset with the line idle, then raises `cal_done`. The trim code st
 the next calibration or reset, power-down included.
 
 Every figure on this page names the run that made it. "Sign-off run" is `signoff run
-signoff/pam4_th.toml` inside `make test` (CI) of revision 481f5ef (2026-12-24) on a clean clone: the sampling core
+signoff/pam4_th.toml` inside `make test` (CI) on a clean clone of revision b10ee22 (2026-12-24), except the plots and
+the paragraphs that name revision 481f5ef: the sampling core
 (th_core) is its layout's extraction (capacitance), the other cells are schematic netlists with
 junction areas and estimated wire loads, and the calibration logic is co-simulated in Icarus.
 
@@ -101,10 +102,10 @@ In power-down:
 
 | Corner | Supply current, analog cells and kit buffers | Logic (estimate) | pd's fall to cal_done | Pins | Outputs |
 |---|---|---|---|---|---|
-| tt 1.8 V 27 C | 4.69 uA | | 1.25 us | 1.366 V | 0.4 mV |
-| ss 1.62 V -40 C | 3.94 uA | | 1.39 us | 1.230 V | 114 mV |
-| ss 1.62 V 125 C | 3.97 uA | | 1.53 us | 1.231 V | 0.1 mV |
-| ff 1.98 V 125 C | 18.9 uA | 11.9 uA | 1.17 us | 1.513 V | 0 mV |
+| tt 1.8 V 27 C | 4.68 uA | | 1.29 us | 1.366 V | 0.4 mV |
+| ss 1.62 V -40 C | 3.92 uA | | 1.47 us | 1.230 V | 114 mV |
+| ss 1.62 V 125 C | 3.94 uA | | 1.58 us | 1.231 V | 0.1 mV |
+| ff 1.98 V 125 C | 18.9 uA | 11.9 uA | 1.23 us | 1.513 V | 0 mV |
 
 The analog figures are from the `powerdown` bench (a transient of the whole pam4_th with `pd`
 high and `clk` at 100 MHz, then `pd`'s fall with the line idle through 100 nF), in the sign-off
@@ -119,7 +120,7 @@ analog current at 36 uA and the logic's at 14 uA, within the 50 uA budget of the
 A calibration right after wake meets the pins still at their power-down level, since the coupling
 capacitors hold them for tens of microseconds. The `wake_cm` bench gives the error this leaves:
 the step of the pins' common mode at wake (-38 to +29 mV over the corners) times the held
-output's sensitivity to that common mode, at most 0.03 mV at the corners and 0.34 mV over 16
+output's sensitivity to that common mode, at most 0.03 mV at the corners and 0.32 mV over 16
 mismatch samples at tt (own rows, at most 2 mV).
 
 ## Performance
@@ -133,42 +134,56 @@ project's own, or a stretch row that gates nothing.
 
 | Row | Limit | Least | Typical | Greatest | Worst at | Simulated | Kind |
 |---|---|---|---|---|---|---|---|
-| track bw | ≥ 1.2 GHz | 1.415 | 1.972 | 2.558 | ss_cold temp=125 | extracted core | locked |
-| offset residual | ≤ 4 mV | 0.007897 | 0.1971 | 0.6106 | tt sample 30 | model with th_cal, from extracted-core runs | locked |
-| droop | ≤ 20 uV/ns | 1.64 | 6.72 | 8.52 | ff_hot temp=125 | extracted core | locked |
-| rlm | ≥ 0.97 | 0.9871 | 0.9959 | 0.9993 | ss_cold | extracted core, logic co-simulated | locked |
+| track bw | ≥ 1.2 GHz | 1.421 | 1.971 | 2.554 | ss_cold temp=125 | extracted core | locked |
+| offset residual | ≤ 4 mV | 0.01583 | 0.1949 | 0.4692 | tt sample 6 | model with th_cal, from extracted-core runs | locked |
+| droop | ≤ 20 uV/ns | 0.88 | 7.72 | 10.24 | ff_hot temp=125 | extracted core | locked |
+| rlm | ≥ 0.97 | 0.9858 | 0.9963 | 0.9991 | ss_cold | extracted core, logic co-simulated | locked |
 | cal time | ≤ 1.5 us | 0.7721 | 0.7722 | 0.7722 | ss_cold | extracted core, logic co-simulated | locked |
-| power | ≤ 30 mW | 22.19 | 22.19 | 22.19 | tt | extracted core, logic co-simulated | locked |
-| model agreement | ≤ 5 mV | 2.961 | 3.889 | 3.889 | tt | model against extracted core | locked |
-| offset before cal | ≤ 80 mV | 0.2071 | 6.224 | 26.27 | tt sample 18 | model with th_cal, from extracted-core runs | stretch |
-| hold snr | ≥ 58 dB | 59.86 | 59.88 | 60 | ff_hot temp=125 | extracted core | stretch |
-| s11 | ≤ -10 dB | -19.57 | -19.57 | -15.53 | ff_hot | extracted core | stretch |
-| function tt | ≥ 100 mV | 123.9 | 123.9 | 123.9 | tt | extracted core, logic co-simulated | locked |
-| function | ≥ 80 mV | 108.1 | 123.9 | 128 | ff_hot | extracted core, logic co-simulated | locked |
-| stability | ≥ 60 deg | 73.6 | 78.27 | 81.83 | ff_hot temp=-40 | schematic | locked |
-| startup | ≤ 2 us | 0 | 0.0624 | 0.2703 | ss_cold | schematic | locked |
+| power | ≤ 30 mW | 21.74 | 21.74 | 21.74 | tt | extracted core, logic co-simulated | locked |
+| model agreement | ≤ 5 mV | 3.003 | 3.828 | 3.828 | tt | model against extracted core | locked |
+| offset before cal | ≤ 80 mV | 0.05931 | 5.025 | 21.56 | tt sample 3 | model with th_cal, from extracted-core runs | stretch |
+| hold snr | ≥ 58 dB | 59.86 | 59.87 | 59.98 | ff_hot temp=125 | extracted core | stretch |
+| s11 | ≤ -10 dB | -19.64 | -19.64 | -15.68 | ff_hot | extracted core | stretch |
+| function tt | ≥ 100 mV | 124.1 | 124.1 | 124.1 | tt | extracted core, logic co-simulated | locked |
+| function | ≥ 80 mV | 108.6 | 124.1 | 128.6 | ff_hot | extracted core, logic co-simulated | locked |
+| stability | ≥ 60 deg | 74.94 | 79.33 | 82.79 | ff_hot temp=-40 | schematic | locked |
+| startup | ≤ 2 us | 0.1806 | 0.252 | 0.4733 | ss_hot | schematic | locked |
 | logic bench | ≤ 0 | 0 | 0 | 0 | tt | Icarus | locked |
 | logic reset | ≤ 0 | 0 | 0 | 0 | tt | Icarus | locked |
 | logic route | ≤ 0 | 0 | 0 | 0 | tt | OpenROAD, sky130hd | locked |
-| logic setup | ≥ 0 ns | 1.274 | 1.274 | 1.274 | tt | OpenROAD, sky130hd | locked |
-| logic hold | ≥ 0 ns | 0.1401 | 0.1401 | 0.1401 | tt | OpenROAD, sky130hd | locked |
-| cg saturation | ≥ 0 mV | 29.44 | 532.8 | 821.4 | ff_hot vdd=1.62 | schematic | own |
-| dac range | ≥ 72 mV | 78.67 | 80.14 | 80.14 | ss_hot | schematic | own |
+| logic setup | ≥ 0 ns | 0.5243 | 0.5243 | 0.5243 | tt | OpenROAD, sky130hd | locked |
+| logic hold | ≥ 0 ns | 0.0803 | 0.0803 | 0.0803 | tt | OpenROAD, sky130hd | locked |
+| cg saturation | ≥ 0 mV | 29.34 | 529.4 | 823.2 | ff_hot vdd=1.62 | schematic | own |
+| dac range | ≥ 72 mV | 78.53 | 80.05 | 80.05 | ss_hot | schematic | own |
 | comp idle | ≤ 10 uW | 0.01294 | 0.019 | 2.861 | ff_hot | schematic | own |
-| held memory | ≤ 4 mV | 0.9265 | 0.9265 | 2.343 | ss_hot | extracted core, logic co-simulated | own |
+| held memory | ≤ 4 mV | 0.996 | 0.996 | 2.405 | ss_cold | extracted core, logic co-simulated | own |
+| pd current | ≤ 36 uA | 3.922 | 4.682 | 18.9 | ff_hot | extracted core, logic co-simulated | own |
+| pd cells | ≤ 36 uA | 2.985 | 3.616 | 17.41 | ff_hot | extracted core | own |
+| logic pd current | ≤ 14 uA | 11.91 | 11.91 | 11.91 | tt | OpenROAD, sky130hd | own |
+| wake time | ≤ 3 us | 1.232 | 1.292 | 1.582 | ss_hot | extracted core, logic co-simulated | own |
+| wake cm | ≤ 2 mV | 0.0005492 | 0.001639 | 0.02943 | ff_hot | extracted core | own |
+| bias ok current | ≤ 0.1 | 6.841e-05 | 6.841e-05 | 0.0008088 | ss_hot | schematic | own |
+| bias ok by 1v62 | ≤ 1.62 V | 1.499 | 1.518 | 1.522 | ss_cold | schematic | own |
+| bias ok once | ≥ 1 and ≤ 1 | 1 | 1 | 1 | tt | schematic | own |
+| bias ok dip | ≥ 1 | 1 | 1 | 1 | tt | schematic | own |
 | comp swap | ≤ 1 mV | 0 | 0.03125 | 0.09375 | tt sample 5 | schematic | own |
-| calibration residual | ≤ 4 mV | 0.005741 | 0.2246 | 0.5996 | tt sample 21 | extracted core, logic co-simulated | own |
-| model residual agreement | ≤ 1 mV | 0.008976 | 0.08674 | 0.202 | tt sample 20 | extracted core against the model | own |
-| calibration mismatch time | ≤ 1.5 us | 0.7722 | 0.7722 | 0.7722 | tt sample 29 | extracted core, logic co-simulated | own |
+| calibration residual | ≤ 4 mV | 0.01987 | 0.22 | 0.4167 | tt sample 25 | extracted core, logic co-simulated | own |
+| model residual agreement | ≤ 1 mV | 0.00404 | 0.07855 | 0.2065 | tt sample 12 | extracted core against the model | own |
+| calibration mismatch time | ≤ 1.5 us | 0.7722 | 0.7722 | 0.7722 | tt sample 21 | extracted core, logic co-simulated | own |
 | bias states | ≥ 1 and ≤ 1 | 1 | 1 | 1 | tt sample 1 | schematic | own |
-| bias start | ≥ 0.95 | 1 | 1 | 1 | tt sample 7 | schematic | own |
+| bias start | ≥ 0.95 | 1 | 1 | 1 | tt sample 1 | schematic | own |
 | bias ok start | ≤ 0 | 0 | 0 | 0 | tt sample 1 | schematic | own |
-| bias ok trip | ≥ 0.4 and ≤ 0.9 | 0.598 | 0.6729 | 0.7429 | tt sample 8 | schematic | own |
-| bias ok supply | ≥ 20 mV | 138.8 | 174.6 | 234.3 | tt sample 9 | schematic | own |
+| bias ok trip | ≥ 0.4 and ≤ 0.9 | 0.6056 | 0.6935 | 0.7321 | tt sample 8 | schematic | own |
+| bias ok supply | ≥ 20 mV | 257.1 | 287.2 | 302.1 | tt sample 7 | schematic | own |
+| wake cm mismatch | ≤ 2 mV | 0.002286 | 0.1227 | 0.3228 | tt sample 12 | extracted core | own |
+| bias ok current mismatch | ≤ 0.1 | 6.413e-05 | 7.073e-05 | 9.658e-05 | tt sample 10 | schematic | own |
+| bias ok by 1v62 mismatch | ≤ 1.62 V | 1.501 | 1.518 | 1.545 | tt sample 7 | schematic | own |
+| bias ok once mismatch | ≥ 1 and ≤ 1 | 1 | 1 | 1 | tt sample 1 | schematic | own |
+| bias ok dip mismatch | ≥ 1 | 1 | 1 | 1 | tt sample 1 | schematic | own |
 
-Rows of this run beyond the table: power at the other corners 13.4 mW (ss_cold), 16.9 mW (ss_hot)
-and 36.1 mW (ff_hot), where the specification sets no limit; held levels at tt -186.64, -61.90,
-63.36 and 188.34 mV; `held_memory` 0.93 (tt), 2.23 (ss_cold), 2.34 (ss_hot) and 1.26 mV (ff_hot).
+Rows of this run beyond the table: power at the other corners 13.1 mW (ss_cold), 16.6 mW (ss_hot)
+and 35.3 mW (ff_hot), where the specification sets no limit; held levels at tt -187.17, -62.07,
+63.52 and 188.82 mV; `held_memory` 1.00 (tt), 2.41 (ss_cold), 1.98 (ss_hot) and 1.03 mV (ff_hot).
 
 ## Calibration
 
@@ -187,7 +202,7 @@ the step follows the load resistors over process and temperature.
 
 ![Offset after calibration over the mismatch samples](plots/residual.png)
 
-`offset_mc`, sign-off run, 30 fixed-seed mismatch samples at tt: the held offset before
+`offset_mc`, sign-off run of 481f5ef, 30 fixed-seed mismatch samples at tt: the held offset before
 calibration (from the model), after calibration on transistors, and after calibration in the
 real-number model with th_cal, fed with that sample's in-situ switching thresholds and DAC
 weights. `make mismatch` ran the same bench with 30 samples at every corner (`doc/review.md`).
@@ -197,14 +212,14 @@ weights. `make mismatch` ran the same bench with 30 samples at every corner (`do
 ![Held output against the line level](plots/held_levels.png)
 
 The held differential output at each of the channel bench's 34 sampling instants, against the
-line's open-circuit level, at four corners (extracted core, sign-off run; three corners shifted
+line's open-circuit level, at four corners (extracted core, sign-off run of 481f5ef; three corners shifted
 sideways by 12 or 24 mV for legibility). The spread within a level is the memory of earlier symbols (own row
 `held_memory`, at most 4 mV), 2.34 mV worst at ss, 125 C.
 
 ![Track transfer](plots/transfer.png)
 
 The differential transfer from the line to the hold nodes in track, normalised at 10 MHz, at each
-corner's own temperature (`ac`, extracted core, sign-off run). The dotted line marks the 1.2 GHz
+corner's own temperature (`ac`, extracted core, sign-off run of 481f5ef). The dotted line marks the 1.2 GHz
 limit.
 
 ## Drawn core
@@ -226,7 +241,7 @@ the schematic. On the extraction each hold node couples 9.2 to 9.6 fF to either 
 `signoff run signoff/th_core.toml` in the same CI run: DRC zero in both decks, LVS match, droop of
 the extracted core alone 10.48 uV/ns worst (at most 20), and own row `hold_feedthrough` (a 400 mV
 differential step of tp - tn about 0.25 ns after the opening, the held differential read 3 ns
-after it) 0.0072% at tt, 0.0093 to 0.0132% at the other corners, against 0.1%. Eight mismatch
+after it) 0.0073% at tt, 0.0054 to 0.0097% at the other corners, against 0.1% (b10ee22). Eight mismatch
 samples at each of tt and ss_cold (design run) gave at most 0.0148%.
 
 ## Real-number model
@@ -237,7 +252,7 @@ a one-step track settling; the DAC as one weight per bit; the core's pedestal an
 memory of the previous symbol (alpha times its step); the followers' gain and offset; and the
 comparator's switching threshold in each swap state. The `model` bench takes every parameter from
 block simulations at the corner and compares the model's four mean held levels with a transistor
-run of the same pattern at the reset trim: 3.89 mV at tt, 3.45 at ss_cold, 2.96 at ss_hot and 3.41 at ff_hot in the sign-off run (row `model_agreement`, at most 5 mV). The
+run of the same pattern at the reset trim: 3.83 mV at tt, 3.67 at ss_cold, 3.00 at ss_hot and 3.63 at ff_hot in the sign-off run (row `model_agreement`, at most 5 mV). The
 pedestal's dependence on the level (12.3 mV/V at tt, 12.9 to 19.5 mV/V at the other corners) is
 not in the model's equations, and is most of that difference. The fitted memory (the share of the
 last symbol's step left in the held value) is 0.0024 at tt, -0.0039 at ss_cold, -0.0012 at ss_hot
