@@ -85,6 +85,7 @@ runs: build
 	signoff sim $(RUNS) headroom --corner ff_hot_low --schematic | tee -a build/runs/headroom.log
 	signoff sim $(RUNS) supply_step --corner tt | tee build/runs/supply_step.log
 	signoff sim $(RUNS) powerup --corner tt | tee build/runs/powerup.log
+	signoff sim $(RUNS) supply_dip --corner tt | tee build/runs/supply_dip.log
 	signoff sim $(CONFIG) inbuf_dc --corner ss_cold | tee build/runs/inbuf_dc.log
 	for corner in tt ss_cold ff_hot; do signoff sim $(RUNS) clkdrv --corner $$corner; done | tee build/runs/clkdrv.log
 

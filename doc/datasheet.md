@@ -50,7 +50,11 @@ junction areas and estimated wire loads, and the calibration logic is co-simulat
 **Power-up.** `rst_n` may be released at any time. The bias holds `bias_ok` low until both of its
 currents have settled for the supply present and vdd has passed about 1.5 V, and the logic waits
 for `bias_ok` before it calibrates. A supply dip below 1.4 V drops `bias_ok`; the logic drops
-`cal_done` and calibrates again once the bias is back.
+`cal_done` and calibrates again once the bias is back. In a design run at tt (`supply_dip` of
+`runs/runs.toml`, schematic cells and extracted core, revision b10ee22), the supply fell from 1.8 to
+1.3 V for 1 us after a calibration: `bias_ok` fell 0.16 us after the supply began to fall and `cal_done` 0.03 us
+later, `bias_ok` rose 0.35 us after the supply returned and `cal_done` 1.10 us after it, with the
+held offset 0.09 mV before the dip and -0.04 mV after.
 
 **Coupling capacitors.** The pins' common mode settles through the PHY's coupling capacitors.
 This matters at power-up only: in power-down the pins are held near their running level, so a

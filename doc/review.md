@@ -40,7 +40,7 @@ cancellation. Other runs are `make runs`, `make crossings`, `make mismatch`
 | P5 | fixed | Planted fault `phib_wrong_stage`: the phib inverter takes its gates from the stage before phi, so the dummies open with the switches. The model's pedestal is a constant and cannot follow the signal-dependent charge: in a design run at tt the pedestal slope went from 10 to 48 mV/V and `model.level_err_mv` from 1.66 to 9.11 mV, so `model_agreement` catches it; the sign-off run reruns it at every corner. |
 | F1 | fixed | The coupling is drawn, not in the devices: on the schematic the same step moves the held value by 0.00045% at tt (`signoff sim ... feedthrough --schematic`). A row of bare li/m1 strips above the switch units couples each hold node to the other input by as much as the switch strips couple it to its own (hp 9.19 fF to tp, 9.39 fF to tn; hn 9.57 fF to tn, 9.46 fF to tp, extracted). Sidewalls of the same layers at the same spacing follow each other over the cap corners, where a capacitor trimmed at one corner would not. Own row `hold_feedthrough` on the core alone (`core_feedthrough`, 400 mV differential step 0.17 to 0.29 ns after the opening over the corners, 0.25 ns at tt; read 3 ns after the opening): 0.80 to 0.88% before the cancellation, 0.0072% (tt) to 0.0132% (ss_cold) after it, against 0.1%; 8 mismatch samples at each of tt and ss_cold: at most 0.0148%. Planted fault `cancel_own_input` (the row's outer strips on each hold node's own input): 1.33% at tt in a design run. `held_memory` in the `channel` run: 0.93 (tt), 2.23 (ss_cold), 2.34 (ss_hot), 1.26 mV (ff_hot), at most 4, once the clock driver and the cross devices had followed (`doc/failures.md`). |
 | G3 | fixed | The cancellation is sized to the coupling, not a copy of the switch: about 10 fF more on each hold node and 14 fF more on each of tp and tn, all couplings summed on the extraction (hp 77.5 to 87.7 fF, tp 19.4 to 33.8 fF), against about 25 fF each for the copy. `ac`: track bandwidth 1.415 GHz worst (ss, 125 C), at least 1.39. The droop rise that G3 warns of came back (26.4 uV/ns at ss, 125 C, core alone) and was cured at its cause, the phi-to-phib gap, with wider last stages in th_clkdrv, not by moving the window: core `droop` 10.48 uV/ns worst, pam4_th `droop` 8.52 uV/ns worst. Whether `held_memory` still holds once the buffer, DAC and clock driver are drawn is answered only when they are (F2). |
-| F5 | fixed | The supply check no longer leans on the V/R current: a divider of vdd drives two PNP branches (1x and 8x emitters) through matched resistors, and a pair compares them, so the trip is a bandgap quantity near 1.51 V that holds at any supply and before either loop is up, with a small hysteresis. `startup`, sign-off run, on 1 us, 1 ms and 10 ms ramps and from pd's fall: bias_ok rises once per ramp, at 1.499 to 1.522 V on the slow ramps (own row `bias_ok_by_1v62`, at most 1.62 V), with both currents within 0.08 % of their settled values at that supply (own row `bias_ok_current`, at most 10 %), and falls in a 1 us dip to 1.38 V (own row `bias_ok_dip`); 16 mismatch samples at tt: 1.502 to 1.544 V, within 0.01 %. The datasheet drops the rule on rst_n. The dip on the whole channel is `make runs` (`supply_dip`). |
+| F5 | fixed | The supply check no longer leans on the V/R current: a divider of vdd drives two PNP branches (1x and 8x emitters) through matched resistors, and a pair compares them, so the trip is a bandgap quantity near 1.51 V that holds at any supply and before either loop is up, with a small hysteresis. `startup`, sign-off run, on 1 us, 1 ms and 10 ms ramps and from pd's fall: bias_ok rises once per ramp, at 1.499 to 1.522 V on the slow ramps (own row `bias_ok_by_1v62`, at most 1.62 V), with both currents within 0.08 % of their settled values at that supply (own row `bias_ok_current`, at most 10 %), and falls in a 1 us dip to 1.38 V (own row `bias_ok_dip`); 16 mismatch samples at tt: 1.502 to 1.544 V, within 0.01 %. The datasheet drops the rule on rst_n. The dip on the whole channel, `supply_dip` of `make runs` at tt (1.8 to 1.3 V for 1 us after a calibration): bias_ok fell 0.16 us after the supply began to fall, cal_done followed, bias_ok returned 0.35 us and cal_done 1.10 us after the supply, residual 0.09 mV before and -0.04 mV after. |
 | G1 | fixed | th_cal gates its own clock with the kit's clock gate (sky130_fd_sc_hd__dlclkp_1); only pd's two synchroniser flip-flops and the gate see clk, and the flow's clock tree is built on the gated clock alone. Own row `logic_pd_current` (flow's power report, pd high, fast Liberty ff 1.95 V 100 C, clk net charge added): 11.9 uA, an estimate, at most 14. th_clkdrv is gated at its first stage: own rows `pd_current` (transient, analog cells and kit buffers, 3.9 to 18.9 uA, at most 36) and `pd_cells` (DC, 3.0 to 17.4 uA). The logic bench covers pd in every phase, short pd pulses, cal_req and rst_n during pd, and clk stopped and restarted. |
 | G2 | fixed | R_t and the feed sources hang from a 2000 um header that opens in power-down, and a 500 kohm divider holds the pins at 0.76 vdd, against 0.74 to 0.78 vdd running. Own rows on `wake_cm` (pins' step at wake times the held output's sensitivity to their common mode, from operating points and two short transients): at most 0.03 mV at the corners and 0.32 mV over 16 samples at tt, against 2 mV. The header drop (12 to 25 mV) cost the common-gate pair's saturation margin at ff, 1.62 V, 125 C in scratch runs of the buffer; `cg_saturation` in the sign-off run is 29.3 mV. |
 | G4 | fixed | `startup` sweeps vdd at each corner and sample and judges each current at bias_ok's rise against its settled value at that supply (own row `bias_ok_current`). |
