@@ -104,8 +104,9 @@ from the wrong inverter: `model_agreement`, 10.2 to 14.0 mV), `swap_not_inverted
 power-down: `pd_cells`, 1992 to 3193 uA), and on the drawn core `cross_gate_swapped` (LVS) and
 `cancel_own_input` (the cancellation strips on each hold node's own input: `hold_feedthrough`,
 1.22 to 1.33%).
-`make mismatch` on the same revision (30 samples at every corner, `doc/review.md`) met every
-mismatch row at every corner: the transistor residual at most 0.995 mV over 120 samples. Open items, with their reasons, are listed in `signoff/pending`, which CI prints.
+`make mismatch` on the same revision (30 samples at every corner) was stopped before it finished:
+what ran met every mismatch row (transistor residual at most 0.736 mV over 96 samples), and what
+did not run is listed in `signoff/pending`; `doc/review.md` gives both. Open items, with their reasons, are listed in `signoff/pending`, which CI prints.
 
 ## Build and test
 
