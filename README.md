@@ -104,9 +104,10 @@ from the wrong inverter: `model_agreement`, 10.2 to 14.0 mV), `swap_not_inverted
 power-down: `pd_cells`, 1992 to 3193 uA), and on the drawn core `cross_gate_swapped` (LVS) and
 `cancel_own_input` (the cancellation strips on each hold node's own input: `hold_feedthrough`,
 1.22 to 1.33%).
-`make mismatch` on the same revision (30 samples at every corner) was stopped before it finished:
-what ran met every mismatch row (transistor residual at most 0.736 mV over 96 samples), and what
-did not run is listed in `signoff/pending`; `doc/review.md` gives both. Open items, with their reasons, are listed in `signoff/pending`, which CI prints.
+`make mismatch` on 1b2e628, the same circuits (30 fixed-seed samples of offset_mc, startup, comp and
+wake_cm at every corner, extracted core, 51 minutes on 7 workers), met every mismatch row in all 120
+samples: transistor residual at most 0.736 mV, comparator swap error at most 0.125 mV, bias_ok high
+by 1.550 V, wake common-mode error at most 0.74 mV (`doc/review.md`). Open items, with their reasons, are listed in `signoff/pending`, which CI prints.
 
 ## Build and test
 

@@ -282,7 +282,7 @@ figures (Sect. 6, Table 5, typical process, 27 to 85 C; Table 6) against pam4_th
 | Bandwidth | small-signal 1.25 GHz; acquisition 2.2 to 4.05 GHz | track bandwidth (small signal, line to hold node) 1.42 to 2.56 GHz over the corners and -40 to 125 C |
 | Droop | 402 to 426 uV/ns | 1.6 to 8.5 uV/ns at 125 C; the core alone 10.5 uV/ns worst |
 | Power | 41 to 43 mW, 1.7 V and 3.1 V supplies | 22.2 mW at tt (comparator idle), 36.1 mW at ff 1.98 V 125 C, one 1.8 V supply |
-| Offset calibration | none reported; pedestal error 27 to 38 mV | two swapped searches at every start-up and request, 0.772 us; 0.61 mV worst left over 30 mismatch samples at tt (model), 0.99 mV over 120 at all corners on transistors (`make mismatch`) |
+| Offset calibration | none reported; pedestal error 27 to 38 mV | two swapped searches at every start-up and request, 0.772 us; 0.47 mV worst left over 30 mismatch samples at tt (model, sign-off run of b10ee22), 0.74 mV over 120 at all corners on transistors (`make mismatch` on 1b2e628) |
 
 Two differences in kind: pam4_th holds on MIM capacitors with half-size dummy switches where the
 45 nm design holds on parasitic capacitance (hence its droop), and pam4_th trims its own offset at

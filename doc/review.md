@@ -47,4 +47,4 @@ cancellation. Other runs are `make runs`, `make crossings`, `make mismatch`
 | F2, F4, G5 | open, not built yet | They come with the drawn buffer, DAC, clock driver, comparator and bias; the power-down devices added here are drawn with them. |
 | F3 | open, not built yet | The model's level-dependent pedestal is most of `model_agreement`: 3.83 mV at tt in the sign-off run of the power-down revision, 3.89 before it. |
 | H1, H2, H3, J1, J2, J3, J4, J5 | open, not built yet | They come with the model's next revision and known-answer tests of the in-deck measurements (H1 to H3, J3) and with the drawn blocks, the route estimates in every deck and the macro (J1, J2, J4, J5). The power-down bench already uses Gear after the trapezoidal rule stopped at ff, 125 C (`doc/failures.md`); H1 itself was not rerun. |
-| Mismatch (power-down revision) | run in part | `make mismatch` on b10ee22 (`offset_mc`, `startup`, `comp`, `wake_cm`, 30 fixed-seed samples at every corner) was stopped unfinished, for lack of time; `startup` and `wake_cm` ran beside it in a second `signoff sim` with the same samples. Completed: `offset_mc` 30 samples at each of tt, ss_cold and ss_hot and 6 at ff_hot, transistor residual at most 0.736 mV (ss_cold), model residual at most 0.690 mV, their difference at most 0.178 mV, before calibration up to 26.5 mV, cal_us 0.772 in all; the in-situ swap error (a printed figure, no row) up to 1.17 mV at ss_cold. `startup` 30 samples at every corner: one state, a full start from every ramp, the operating point and pd's fall, bias_ok in every start, one rise a ramp, the dip caught, bias_ok's rise at 1.473 to 1.550 V with both currents within 0.17 % of their settled values, trip 0.48 to 0.86 of the final current, supply margin at least 71.9 mV. `wake_cm` 30 samples at tt and 28 at ss_cold: at most 0.74 mV (ss_cold). Not run: `comp` at any corner, `offset_mc` at ff_hot beyond 6 samples, `wake_cm` at ss_hot and ff_hot. |
+| Mismatch (power-down revision) | run | `make mismatch` on 1b2e628 (the circuits of b10ee22; `offset_mc`, `startup`, `comp`, `wake_cm`, 30 fixed-seed samples at each of the four corners, extracted core, 7 workers, 51 minutes), every mismatch row met in all 120 samples. `offset_mc`: transistor residual at most 0.736 mV (ss_cold sample 8), model residual at most 0.691 mV, their difference at most 0.215 mV (ff_hot sample 30), before calibration up to 26.5 mV (ff_hot sample 3), cal_us 0.772 in all; the in-situ swap error (a printed figure, no row) up to 1.17 mV (ss_cold sample 15). `comp`: swap error at most 0.125 mV (ss_cold sample 5), decision 0.40 to 0.81 ns. `startup`: one state, a full start from every ramp, the operating point and pd's fall, bias_ok in every start, one rise a ramp, the dip caught, bias_ok's rise at 1.473 to 1.550 V with both currents within 0.17 % of their settled values, trip 0.48 to 0.86 of the final current, supply margin at least 71.9 mV (ss_cold sample 7). `wake_cm`: at most 0.74 mV (ss_cold sample 14; 0.32 tt, 0.42 ss_hot, 0.31 ff_hot). An earlier run on b10ee22 was stopped unfinished; this one replaces it. |
