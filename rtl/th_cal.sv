@@ -87,6 +87,7 @@ module th_cal (
   logic [6:0] trial_code;
   logic       too_high;
   logic [8:0] final_sum;
+  logic       restart;
 
   // The comparator inputs are exchanged in the second search, so its decision is inverted there.
   assign too_high = comp_q ^ swap;
@@ -101,6 +102,10 @@ module th_cal (
   // Each search stops at the last trial point below its threshold, so the centre of the two
   // final bins is one half step above their mean. Two full-scale codes reach 256: hold 255.
   assign final_sum = {2'b00, first_code} + {2'b00, decided_code} + 9'd2;
+
+  // A supply dip drops bias_ok: the decisions so far are void, cal_done falls, and a calibration
+  // follows its return. In WAIT_BIAS the restart only holds what is already there.
+  assign restart = power_down | request_edge | ~bias_ready;
 
   // SEQUENCER
   always_ff @(posedge gated_clk or negedge rst_n) begin
@@ -119,8 +124,9 @@ module th_cal (
       comp_en    <= 1'b0;
       swap       <= 1'b0;
       cal_done   <= 1'b0;
-    end else if (power_down || request_edge) begin
-      // Power-down aborts like a request and keeps the trim; the wake then waits for the bias.
+    end else if (restart) begin
+      // Power-down, a request and a loss of the bias abort alike and keep the trim; the
+      // calibration starts again once the bias is up.
       state     <= WAIT_BIAS;
       count     <= '0;
       bit_index <= 3'd6;
@@ -139,9 +145,7 @@ module th_cal (
         end
 
         SETTLE: begin
-          if (!bias_ready) begin
-            state <= WAIT_BIAS;
-          end else if (count == 4'(SETTLE_CYCLES - 1)) begin
+          if (count == 4'(SETTLE_CYCLES - 1)) begin
             state   <= SEARCH;
             count   <= '0;
             comp_en <= 1'b1;
@@ -151,15 +155,7 @@ module th_cal (
         end
 
         SEARCH: begin
-          if (!bias_ready) begin
-            // Bias lost: the decisions so far are void; start again once it is back.
-            state     <= WAIT_BIAS;
-            count     <= '0;
-            bit_index <= 3'd6;
-            code      <= FIRST_TRIAL;
-            comp_en   <= 1'b0;
-            swap      <= 1'b0;
-          end else if (count != 4'(BIT_CYCLES - 1)) begin
+          if (count != 4'(BIT_CYCLES - 1)) begin
             count <= count + 4'd1;
           end else begin
             count <= '0;
@@ -191,15 +187,7 @@ module th_cal (
           end
         end
 
-        // A supply dip drops bias_ok: a calibration follows its return.
-        DONE: begin
-          if (!bias_ready) begin
-            state    <= WAIT_BIAS;
-            cal_done <= 1'b0;
-          end
-        end
-
-        default: ;
+        default: ;  // DONE holds until a restart
       endcase
     end
   end

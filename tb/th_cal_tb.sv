@@ -410,9 +410,14 @@ module th_cal_tb;
     leave_power_down(what, kept, expected);
     cycles = cycle - fall_cycle;
     $display("cycles from pd's fall, pd while %s: %0d", names[phase], cycles);
+    check_full_wake(what, cycles);
+    check(cycles * CLK_NS <= WAKE_LIMIT_NS, $sformatf("%s: %0d cycles from pd's fall", what, cycles));
+  endtask
+
+  // A wake is a whole start-up: the bias's settling count, then both searches.
+  task automatic check_full_wake(string what, int cycles);
     check(cycles >= dut.bias.STARTUP_NS / CLK_NS + MIN_CAL_CYCLES,
           $sformatf("%s: cal_done %0d cycles after pd's fall, shorter than a start-up", what, cycles));
-    check(cycles * CLK_NS <= WAKE_LIMIT_NS, $sformatf("%s: %0d cycles from pd's fall", what, cycles));
   endtask
 
   // BIAS_OK FALLING LATE IN POWER-DOWN
@@ -433,8 +438,7 @@ module th_cal_tb;
     fall_cycle = cycle;
     leave_power_down(what, kept, expected);
     cycles = cycle - fall_cycle;
-    check(cycles >= dut.bias.STARTUP_NS / CLK_NS + MIN_CAL_CYCLES,
-          $sformatf("%s: cal_done %0d cycles after pd's fall, shorter than a start-up", what, cycles));
+    check_full_wake(what, cycles);
   endtask
 
   // PD PULSES SHORTER THAN A CLOCK PERIOD
