@@ -28,6 +28,9 @@ xin vdd 0 0 inp inn tp tn ibcg th_inbuf
 vclk clk 0 {vdd}
 xclk vdd 0 0 clk phi phib th_clkdrv
 xcore vdd 0 tp tn phi phib vbp outp outn th_core
+* ROUTES BETWEEN THE CELLS: the estimated loads of pam4_th (spice/th_routes.spice)
+.include $ROOT/spice/th_routes.spice
+xroutes 0 inp inn tp tn phi phib outp outn vbp clk th_routes
 
 * TRIM DAC AT MID SCALE (128), AND LOADS
 vt0 t0 0 0

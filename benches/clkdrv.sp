@@ -16,6 +16,10 @@ vcm cm 0 0.45
 rtp cm tp 80
 rtn cm tn 80
 xcore vdd 0 tp tn phi phib vbp outp outn th_core
+* ROUTES BETWEEN THE CELLS: the estimated loads of pam4_th (spice/th_routes.spice)
+.include $ROOT/spice/th_routes.spice
+* No line in this deck: the pins' routes go to ground.
+xroutes 0 0 0 tp tn phi phib outp outn vbp clk th_routes
 cloadp outp 0 500f
 cloadn outn 0 500f
 

@@ -27,6 +27,9 @@ rclk clks clk 50
 xin vdd 0 pd inp inn tp tn ibcg th_inbuf
 xclk vdd 0 pd clk phi phib th_clkdrv
 xcore vdd 0 tp tn phi phib vbp outp outn th_core
+* ROUTES BETWEEN THE CELLS: the estimated loads of pam4_th (spice/th_routes.spice)
+.include $ROOT/spice/th_routes.spice
+xroutes 0 inp inn tp tn phi phib outp outn vbp clk th_routes
 vt0 t0 0 0
 vt7 t7 0 {vdd}
 xdac vdd 0 vbp t0 t0 t0 t0 t0 t0 t0 t7 tp tn th_dac

@@ -33,6 +33,10 @@ proc via3 {x y} {at via3 $x $y 0.16 0.16; at m3 $x $y 0.21 0.16; at m4 $x $y 0.1
 proc mcon {x y} {at mcon $x $y 0.085 0.085; at m1 $x $y 0.115 0.145}
 proc stack12 {x y} {via1 $x $y h; via2 $x $y}
 proc stack23 {x y} {via2 $x $y; via3 $x $y; at m3 $x $y 0.3 0.25}
+# Vias of several cuts on the hold path, where a single cut adds ohms in series with the switch:
+# Magic fills the box with as many cuts as fit.
+proc via2box {x y hw hh} {at via2 $x $y $hw $hh; at m2 $x $y [expr {$hw+0.09}] [expr {$hh+0.09}]; at m3 $x $y [expr {$hw+0.09}] [expr {$hh+0.09}]}
+proc via3box {x y hw hh} {at via3 $x $y $hw $hh; at m3 $x $y [expr {$hw+0.09}] [expr {$hh+0.09}]; at m4 $x $y [expr {$hw+0.09}] [expr {$hh+0.09}]}
 
 # Tap ring on its contact centreline: diffusion, contacts, li and m1 all round.
 proc ring {diff cont x1 y1 x2 y2} {
@@ -171,7 +175,7 @@ set cancel_row [expr {$dummy_row - $dummy_wf / 2 - 1.21 - $cancel_l / 2}]
 set switch_row [expr {$cancel_row - $cancel_l / 2 - 1.21 - $switch_wf / 2}]
 set nmos_ring_bottom [expr {$switch_row - $switch_wf / 2 - 1.2}]
 
-proc nmos_row {cell u units wf yc pattern tracks} {
+proc nmos_row {cell u units wf yc pattern tracks {cuts {0}}} {
     global unit_pitch nmos_pitch nmos_x nmos_ring_x
     set first [expr {$nmos_x - ($units - 1) / 2.0 * $unit_pitch}]
     set half [expr {$u * $nmos_pitch / 2}]
@@ -188,7 +192,7 @@ proc nmos_row {cell u units wf yc pattern tracks} {
         }
         set side [lindex $pattern [expr {$i % 4}]]
         foreach {strip net} $strips {
-            via1 [expr {$x + $strip * $nmos_pitch}] [expr {$yc + [dict get $tracks $side$net]}]
+            foreach cut $cuts {via1 [expr {$x + $strip * $nmos_pitch}] [expr {$yc + [dict get $tracks $side$net] + $cut}]}
         }
     }
     set gates [expr {($u - 1) / 2.0 * $nmos_pitch + 0.145}]
@@ -198,9 +202,14 @@ proc nmos_row {cell u units wf yc pattern tracks} {
     rect m1 $left [expr {$yc-$wf/2-0.45}] $right [expr {$yc-$wf/2-0.16}]
 }
 
-set switch_tracks {Pinner 1.3 Ninner -1.3 Pouter -0.5 Nouter 0.5}
+# The switch row's tracks are 0.6 um wide: they carry the hold current along the row.
+# Hold tracks outside, input tracks inside, 0.5 um apart as the cancellation row was trimmed for.
+set hold_track 1.6
+set input_track 0.5
+set switch_tracks [list Pinner $hold_track Ninner -$hold_track Pouter -$input_track Nouter $input_track]
 set dummy_tracks {Pinner 0.5 Ninner -0.5 Pouter 0.5 Nouter -0.5}
-nmos_row $switch_cell $switch_u $switch_units $switch_wf $switch_row {P N N P} $switch_tracks
+# Two via cuts from each strip to its 0.6 um track.
+nmos_row $switch_cell $switch_u $switch_units $switch_wf $switch_row {P N N P} $switch_tracks {-0.16 0.16}
 nmos_row $dummy_cell $dummy_u $dummy_units $dummy_wf $dummy_row {P N N P} $dummy_tracks
 
 # FEEDTHROUGH CANCELLATION
@@ -230,13 +239,25 @@ set cancel_tracks {Pinner 1.05 Pouter 0.35 Ninner -1.05 Nouter -0.35}
 strip_row $switch_units $cancel_row $cancel_l {P N N P} $cancel_tracks
 
 # TRACKS
-set input_x [expr {$side_x + 0.95}]
-foreach {net y} [list hp [expr {$switch_row+1.3}] tn [expr {$switch_row+0.5}] tp [expr {$switch_row-0.5}] hn [expr {$switch_row-1.3}] \
-        hp [expr {$cancel_row+1.05}] tn [expr {$cancel_row+0.35}] tp [expr {$cancel_row-0.35}] hn [expr {$cancel_row-1.05}] \
-        hp [expr {$dummy_row+0.5}] hn [expr {$dummy_row-0.5}]] {
+# Risers 1 um wide on metal 3, each joined to its tracks by a via of several cuts.
+set riser_hw 0.5
+set input_x [expr {$side_x + 1.5}]
+foreach {net y hh} [list hp [expr {$switch_row+$hold_track}] 0.3 tn [expr {$switch_row+$input_track}] 0.3 tp [expr {$switch_row-$input_track}] 0.3 hn [expr {$switch_row-$hold_track}] 0.3 \
+        hp [expr {$cancel_row+1.05}] 0.15 tn [expr {$cancel_row+0.35}] 0.15 tp [expr {$cancel_row-0.35}] 0.15 hn [expr {$cancel_row-1.05}] 0.15 \
+        hp [expr {$dummy_row+0.5}] 0.15 hn [expr {$dummy_row-0.5}] 0.15] {
     set x [dict get [list hp [expr {$nmos_x-$side_x}] hn [expr {$nmos_x+$side_x}] tp [expr {$nmos_x-$input_x}] tn [expr {$nmos_x+$input_x}]] $net]
-    rect m2 [expr {$nmos_x-$input_x-0.2}] [expr {$y-0.15}] [expr {$nmos_x+$input_x+0.2}] [expr {$y+0.15}]
-    via2 $x $y
+    rect m2 [expr {$nmos_x-$input_x-$riser_hw}] [expr {$y-$hh}] [expr {$nmos_x+$input_x+$riser_hw}] [expr {$y+$hh}]
+    via2box $x $y [expr {$riser_hw-0.09}] [expr {max($hh-0.09, 0.14)}]
+}
+# The switch row's tracks join their risers over 2.6 to 3 um of metal 3, with a row of cuts: hp and
+# hn towards the row, up to the phi riser's spacing; tp and tn outwards, over a stub of the track.
+foreach {net y dir pad_l} [list hp [expr {$switch_row+$hold_track}] 1 2.6 hn [expr {$switch_row-$hold_track}] -1 2.6 \
+        tp [expr {$switch_row-$input_track}] -1 3.0 tn [expr {$switch_row+$input_track}] 1 3.0] {
+    set x [dict get [list hp [expr {$nmos_x-$side_x}] hn [expr {$nmos_x+$side_x}] tp [expr {$nmos_x-$input_x}] tn [expr {$nmos_x+$input_x}]] $net]
+    set x2 [expr {$x + $dir * $pad_l}]
+    rect m2 $x [expr {$y-0.3}] $x2 [expr {$y+0.3}]
+    at via2 [expr {($x+$x2)/2}] $y [expr {$pad_l/2}] 0.21
+    rect m3 [expr {min($x,$x2)-0.09}] [expr {$y-0.3}] [expr {max($x,$x2)+0.09}] [expr {$y+0.3}]
 }
 
 # PHI
@@ -260,19 +281,21 @@ strap m2 0.3 $phib_x $dummy_top $phib_end $dummy_top
 ring psd psc [expr {$nmos_x-$nmos_ring_x}] $nmos_ring_bottom [expr {$nmos_x+$nmos_ring_x}] $nmos_ring_top
 
 foreach {net x y1 y2} [list \
-        tp [expr {$nmos_x-$input_x}] [expr {$nmos_ring_bottom-2.0}] [expr {$cancel_row-0.35}] \
-        tn [expr {$nmos_x+$input_x}] [expr {$nmos_ring_bottom-2.0}] [expr {$cancel_row+0.35}] \
-        hp [expr {$nmos_x-$side_x}] [expr {$switch_row+1.3}] [expr {$nmos_ring_top+1.0}] \
-        hn [expr {$nmos_x+$side_x}] [expr {$switch_row-1.3}] [expr {$nmos_ring_top+1.0}]] {
-    rect m3 [expr {$x-0.15}] $y1 [expr {$x+0.15}] $y2
+        tp [expr {$nmos_x-$input_x}] [expr {$nmos_ring_bottom-2.0}] [expr {$cancel_row-0.1}] \
+        tn [expr {$nmos_x+$input_x}] [expr {$nmos_ring_bottom-2.0}] [expr {$cancel_row+0.6}] \
+        hp [expr {$nmos_x-$side_x}] [expr {$switch_row+$hold_track-0.3}] [expr {$nmos_ring_top+1.0}] \
+        hn [expr {$nmos_x+$side_x}] [expr {$switch_row-$hold_track-0.3}] [expr {$nmos_ring_top+1.0}]] {
+    rect m3 [expr {$x-$riser_hw}] $y1 [expr {$x+$riser_hw}] $y2
 }
 
 # NMOS TO HOLD CAPACITORS
-set jog_y [expr {-$sheet_y - 0.8}]
+set jog_y [expr {-$sheet_y - 0.95}]
 foreach {x_cap x_nmos} [list [expr {-2*$pitch_x}] [expr {$nmos_x-$side_x}] 0 [expr {$nmos_x+$side_x}]] {
     strap m4 0.8 $x_cap $jog_y $x_nmos $jog_y
-    rect m3 [expr {$x_nmos-0.15}] $nmos_ring_top [expr {$x_nmos+0.15}] $jog_y
-    via3 $x_nmos $jog_y
+    rect m3 [expr {$x_nmos-$riser_hw}] $nmos_ring_top [expr {$x_nmos+$riser_hw}] [expr {$jog_y+0.3}]
+    # Two rows of via cuts over 3 um towards the capacitors.
+    set x_pad [expr {$x_nmos + ($x_cap > $x_nmos ? 1 : -1) * 2.5}]
+    via3box [expr {($x_nmos+$x_pad)/2}] $jog_y [expr {abs($x_pad-$x_nmos)/2+$riser_hw-0.09}] 0.36
 }
 rect m3 [expr {$nmos_x-0.5}] $nmos_ring_top [expr {$nmos_x+0.5}] -$sheet_y
 stack12 $nmos_x $nmos_ring_top
@@ -338,11 +361,11 @@ foreach x [list [expr {-$well_pitch}] $well_pitch] {
     strap m2 0.3 $x $follower_dc $x [expr {$sheet_y - 0.5}]
     via2 $x [expr {$sheet_y - 0.5}]
 }
-strap m3 0.4 [expr {-1.5*$well_pitch-1}] $hn_bus [expr {2*$pitch_x}] $hn_bus
-strap m3 0.4 [expr {-1.5*$well_pitch-1}] $hp_bus [expr {1.5*$well_pitch+1}] $hp_bus
+strap m3 0.8 [expr {-1.5*$well_pitch-1}] $hn_bus [expr {2*$pitch_x}] $hn_bus
+strap m3 0.8 [expr {-1.5*$well_pitch-1}] $hp_bus [expr {1.5*$well_pitch+1}] $hp_bus
 strap m4 0.8 0 $cap_exit 0 $hp_bus
-via3 0 $hp_bus
-via3 [expr {2*$pitch_x}] $hn_bus
+via3box 0 $hp_bus 0.25 0.16
+via3box [expr {2*$pitch_x}] $hn_bus 0.25 0.16
 strap m2 0.3 [expr {-0.5*$well_pitch}] $out_bus_p [expr {0.5*$well_pitch}] $out_bus_p
 strap m2 0.3 [expr {-1.5*$well_pitch}] $out_bus_n [expr {1.5*$well_pitch}] $out_bus_n
 

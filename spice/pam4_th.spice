@@ -1,5 +1,6 @@
 * pam4_th: differential PAM4 track-and-hold with start-up offset calibration
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $ROOT/spice/th_routes.spice
 
 .subckt pam4_th vdd vss inp inn clk rst_n cal_req pd outp outn cal_done
 + trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7
@@ -20,20 +21,9 @@ xcore vdd vss tp tn phi phib vbp_ref outp outn th_core
 * COMPARATOR
 xcomparator vdd vss outp outn swap clk comp_en comp_q th_comp
 
-* ESTIMATED WIRE LOADS
-* Schematic estimates, 0.2 fF/um of metal 2 to 3 over the routes of a compact floorplan:
-* pins to the buffer 50 um, buffer to DAC and core 60 um, clock driver to the switches 40 um,
-* core to the output pins and the comparator 80 um, bias rail across the blocks 200 um.
-cwire_inp inp vss 10f
-cwire_inn inn vss 10f
-cwire_tp tp vss 12f
-cwire_tn tn vss 12f
-cwire_phi phi vss 8f
-cwire_phib phib vss 8f
-cwire_outp outp vss 16f
-cwire_outn outn vss 16f
-cwire_vbp vbp_ref vss 40f
-cwire_clk clk vss 20f
+* ROUTES BETWEEN THE CELLS
+* Estimated loads (spice/th_routes.spice), until the macro's routes are drawn and extracted.
+xroutes vss inp inn tp tn phi phib outp outn vbp_ref clk th_routes
 
 * LOGIC
 * th_cal runs in Icarus through d_cosim. Pins reach it through kit buffers; its outputs leave

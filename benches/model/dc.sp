@@ -28,6 +28,9 @@ rclock clocks clk 50
 xinbuf vdd 0 0 padp padn tp tn ibcg th_inbuf
 xclock vdd 0 0 clk phi phib th_clkdrv
 xcore vdd 0 tp tn phi phib vbp outp outn th_core
+* ROUTES BETWEEN THE CELLS: the estimated loads of pam4_th (spice/th_routes.spice)
+.include $ROOT/spice/th_routes.spice
+xroutes 0 padp padn tp tn phi phib outp outn vbp clk th_routes
 xdac vdd 0 vbp t0 t1 t2 t3 t4 t5 t6 t7 tp tn th_dac
 
 * TRIM BITS

@@ -48,20 +48,13 @@ vtrimlow tlow 0 0
 vtrimhigh thigh 0 {vdd}
 xdac vdd 0 vbp tlow tlow tlow tlow tlow tlow tlow thigh tp tn th_dac
 
-* IDLE COMPARATOR, ADC AND WIRE LOADS
+* IDLE COMPARATOR AND ADC LOADS
 xcomparator vdd 0 outp outn tlow clk tlow compq th_comp
 cadcp outp 0 500f
 cadcn outn 0 500f
-cwirep padp 0 10f
-cwiren padn 0 10f
-cwiretp tp 0 12f
-cwiretn tn 0 12f
-cwirephi phi 0 8f
-cwirephib phib 0 8f
-cwireoutp outp 0 16f
-cwireoutn outn 0 16f
-cwirevbp vbp 0 40f
-cwireclk clk 0 20f
+* ROUTES BETWEEN THE CELLS: the estimated loads of pam4_th (spice/th_routes.spice)
+.include $ROOT/spice/th_routes.spice
+xroutes 0 padp padn tp tn phi phib outp outn vbp clk th_routes
 
 .save v(phi) v(tp) v(tn) v(xcore.hp) v(xcore.hn) v(outp) v(outn)
 .control
