@@ -8,10 +8,10 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 COSIM := build/cosim/th_cal_cosim.vvp
 CONFIG := signoff/pam4_th.toml
 
-.PHONY: all build netlist cosim layout model channel test test-measure test-logic signoff pending runs crossings mismatch plots clean
+.PHONY: all build netlist cosim layout merged model channel test test-measure test-logic signoff pending runs crossings mismatch plots clean
 all: build channel
 
-build: netlist cosim layout model
+build: netlist cosim layout merged model
 
 netlist: $(NETLISTS)
 
@@ -30,6 +30,18 @@ layout: build/layout/th_core.gds
 
 build/layout/th_core.gds: layout/th_core.tcl
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/th_core.tcl
+
+# MERGED EXTRACTIONS
+# pam4_th's benches simulate each drawn cell from Magic's extraction (signoff extract, with the
+# cell's own configuration) with the fingers of each transistor merged into one device; each
+# cell's own configuration keeps Magic's netlist as it is.
+MERGED := $(patsubst layout/%.tcl,build/merged/%.spice,$(wildcard layout/th_*.tcl))
+merged: $(MERGED)
+
+build/merged/%.spice: build/layout/%.gds build/xschem/%.spice layout/merge_fingers.py
+	@mkdir -p build/merged
+	signoff extract signoff/$*.toml $*
+	python3 layout/merge_fingers.py build/extracted/$*.spice $@
 
 # KIT CELLS IN THE LOGIC
 # th_cal instantiates the kit's clock gate: Icarus takes it from the kit's functional Verilog
@@ -64,13 +76,15 @@ test-measure: model
 	python3 tests/test_offset_mc.py
 	python3 tests/test_model_bench.py
 	python3 tests/test_datasheet_table.py
+	python3 tests/test_merge_fingers.py
 
 test-logic:
 	sh tb/run.sh
 
+# Each drawn cell's own configuration, then the whole IP; every one runs, and any failure fails.
+CELL_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/th_*.toml))
 signoff: build
-	signoff run signoff/th_core.toml
-	signoff run $(CONFIG)
+	status=0; for c in $(CELL_CONFIGS) $(CONFIG); do signoff run $$c || status=1; done; exit $$status
 
 pending:
 	@echo "signoff/pending:"
@@ -109,7 +123,7 @@ mismatch: build
 # layout picture from KLayout's Python module ($(PYTHON_EXE)).
 PYTHON_EXE ?= python3
 OFFSET_RUNS := build/signoff/pam4_th/spec/offset_mc
-plots:
+plots: layout
 	@command -v gnuplot >/dev/null || { echo "plots need gnuplot (apt-get install gnuplot-nox)"; exit 1; }
 	for n in $$(seq 1 30); do \
 	  log=$(OFFSET_RUNS)/tt_sample_$$n/command.log; \
@@ -119,7 +133,9 @@ plots:
 	gnuplot doc/plots/held_levels.gp
 	gnuplot doc/plots/transfer.gp
 	gnuplot doc/plots/residual.gp
-	$(PYTHON_EXE) layout/plot_layout.py build/layout/th_core.gds doc/plots/th_core_layout.png
+	for c in $(patsubst layout/%.tcl,%,$(wildcard layout/th_*.tcl)); do \
+	  $(PYTHON_EXE) layout/plot_layout.py build/layout/$$c.gds doc/plots/$${c}_layout.png || exit 1; \
+	done
 
 clean:
 	rm -rf build

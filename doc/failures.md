@@ -154,6 +154,27 @@ Figures are from schematic runs of the named bench, unless an entry names the ex
   starts at 0.87 us, once the calibration is done, so the run ends at 1.22 us instead of 1.9 us.
   A channel run at tt now takes 5.1 CPU-minutes and a calibration run 1.5.
 
+- **Track bandwidth 10 % lower with the core's wiring resistance (design review J1).** Sign-off
+  extracts capacitance only. A design run of `ac` at ss, 1.62 V, 125 C on a scratch copy of
+  pam4_th.toml with th_core extracted with `parasitics = "rc"` gave 1.264 GHz against 1.410 with
+  capacitance only (both with th_routes). Cause, from Magic's resistance network: 9.4 ohm from the
+  tp pin to the switch, 17.4 ohm from the switch to the hold capacitors and 42 ohm to the follower
+  gates, in series with a switch of about 60 ohm, through single vias and 0.3 um tracks. Three
+  recorded attempts, each judged by the same pair of runs:
+  1. via arrays (via2 and via3 boxes of several cuts) on tp, tn, hp and hn, the switch row's tracks
+     0.6 um wide, risers 1 um wide: 1.312 against 1.397 GHz (6.1 %).
+  2. the hold capacitors' metal 4 tree widened to 1.2 um: 1.305 against 1.388 GHz, no gain and
+     11 MHz lost with capacitance only; reverted.
+  3. two via1 cuts a switch strip, via2 pads along the switch row's tracks at the risers, a two-row
+     via3 pad at the jog to the capacitors, metal 3 buses 0.8 um wide: 1.334 against 1.391 GHz
+     (4.1 %); with the hold tracks moved to keep the feedthrough cancellation (0.5 % feedthrough
+     with them nearer, -0.034 % at tt as drawn) 1.3358 against 1.3932 GHz (4.1 %).
+  Left: 4.6 ohm from tp to the switch and about 8 ohm from the switch to each capacitor, spread over
+  the strips' contacts (about 17 ohm each, six in parallel), the metal 4 trunk and jog (1.1 ohm),
+  the risers (0.9 ohm) and the metal 2 track (1.1 ohm). Still over 2 %: listed in signoff/pending
+  with its best figure. Capacitance-only track_bw at ss_hot fell from 1.410 to 1.393 GHz with the
+  wider wiring.
+
 ## Bias (th_bias) and trim DAC (th_dac)
 
 - **Sizes with no valid model.** nfet_01v8 L = 1 W = 4 nf = 2 aborts with "Dsub is negative", and
