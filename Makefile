@@ -24,12 +24,14 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 
 build/xschem/th_bias.spice: xschem/th_bias_core.sch
 
-# CORE LAYOUT
-# GDS and .mag stay in build/; only the script is kept.
-layout: build/layout/th_core.gds
+# LAYOUTS
+# One Magic Tcl script a drawn cell, layout/CELL.tcl, writes build/layout/CELL.gds; GDS and .mag
+# stay in build/, only the scripts are kept.
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/th_*.tcl))
+layout: $(LAYOUTS)
 
-build/layout/th_core.gds: layout/th_core.tcl
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/th_core.tcl
+build/layout/%.gds: layout/%.tcl
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $<
 
 # MERGED EXTRACTIONS
 # pam4_th's benches simulate each drawn cell from Magic's extraction (signoff extract, with the
