@@ -12,30 +12,30 @@ C {ipin.sym} -400 -280 0 0 {name=p4 lab=inn}
 C {opin.sym} -400 -240 0 0 {name=p5 lab=tp}
 C {opin.sym} -400 -200 0 0 {name=p6 lab=tn}
 C {iopin.sym} -400 -160 0 0 {name=p7 lab=ibcg}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=Mcgp L=0.35 W=160 nf=80 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=Mcgp L=0.35 W=160 nf=40 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -20 0 0 0 {name=l1 sig_type=std_logic lab=ibcg}
 C {lab_pin.sym} 20 30 2 0 {name=l2 sig_type=std_logic lab=tp}
 C {lab_pin.sym} 20 -30 2 0 {name=l3 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 20 0 2 0 {name=l4 sig_type=std_logic lab=inp}
-T {40 CG units, gm sets unity gain into R_th} 60 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 0 0 0 {name=Mcgn L=0.35 W=160 nf=80 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {40 CG units, one 4 um finger each; gm sets unity gain into R_th} 60 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 0 0 0 {name=Mcgn L=0.35 W=160 nf=40 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 380 0 0 0 {name=l5 sig_type=std_logic lab=ibcg}
 C {lab_pin.sym} 420 30 2 0 {name=l6 sig_type=std_logic lab=tn}
 C {lab_pin.sym} 420 -30 2 0 {name=l7 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 420 0 2 0 {name=l8 sig_type=std_logic lab=inn}
-T {40 CG units, gm sets unity gain into R_th} 460 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 300 0 0 {name=Mcsp L=0.35 W=480 nf=240 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {40 CG units, one 4 um finger each; gm sets unity gain into R_th} 460 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 300 0 0 {name=Mcsp L=0.35 W=480 nf=40 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -20 300 0 0 {name=l9 sig_type=std_logic lab=vrep}
 C {lab_pin.sym} 20 330 2 0 {name=l10 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 20 270 2 0 {name=l11 sig_type=std_logic lab=vt}
 C {lab_pin.sym} 20 300 2 0 {name=l12 sig_type=std_logic lab=vdd}
-T {120 units, 3x the CG, takes over the feed when hot and fast} 60 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 300 0 0 {name=Mcsn L=0.35 W=480 nf=240 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {120 units in 40 fingers of 12 um, 3x the CG, takes over the feed when hot and fast} 60 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 300 0 0 {name=Mcsn L=0.35 W=480 nf=40 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 380 300 0 0 {name=l13 sig_type=std_logic lab=vrep}
 C {lab_pin.sym} 420 330 2 0 {name=l14 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 420 270 2 0 {name=l15 sig_type=std_logic lab=vt}
 C {lab_pin.sym} 420 300 2 0 {name=l16 sig_type=std_logic lab=vdd}
-T {120 units, 3x the CG, takes over the feed when hot and fast} 460 340 0 0 0.2 0.2 {}
+T {120 units in 40 fingers of 12 um, 3x the CG, takes over the feed when hot and fast} 460 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 600 0 0 {name=Rtp W=1 L=7.45 model=res_high_po spiceprefix=X mult=20}
 C {lab_pin.sym} 0 570 2 0 {name=l17 sig_type=std_logic lab=vt}
 C {lab_pin.sym} 0 630 2 0 {name=l18 sig_type=std_logic lab=inp}
@@ -66,18 +66,18 @@ C {lab_pin.sym} 400 1170 2 0 {name=l32 sig_type=std_logic lab=pun}
 C {lab_pin.sym} 400 1230 2 0 {name=l33 sig_type=std_logic lab=tn}
 C {lab_pin.sym} 380 1200 0 0 {name=l34 sig_type=std_logic lab=vss}
 T {R_pu 1.18k, centres the track CM at 1.62 V} 460 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 0 0 0 {name=Mrep L=0.35 W=4 nf=2 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 0 0 0 {name=Mrep L=0.35 W=4 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 780 0 0 0 {name=l35 sig_type=std_logic lab=ibcg}
 C {lab_pin.sym} 820 30 2 0 {name=l36 sig_type=std_logic lab=ibcg}
 C {lab_pin.sym} 820 -30 2 0 {name=l37 sig_type=std_logic lab=vrep}
 C {lab_pin.sym} 820 0 2 0 {name=l38 sig_type=std_logic lab=vrep}
-T {one CG unit, replica of the CG at I_CG_REF} 860 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 300 0 0 {name=Mcsrep L=0.35 W=12 nf=6 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {one CG unit (one 4 um finger), replica of the CG at I_CG_REF} 860 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 300 0 0 {name=Mcsrep L=0.35 W=12 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 780 300 0 0 {name=l39 sig_type=std_logic lab=vrep}
 C {lab_pin.sym} 820 330 2 0 {name=l40 sig_type=std_logic lab=vrep}
 C {lab_pin.sym} 820 270 2 0 {name=l41 sig_type=std_logic lab=vtr}
 C {lab_pin.sym} 820 300 2 0 {name=l42 sig_type=std_logic lab=vdd}
-T {3 units, replica of the feed sources} 860 340 0 0 0.2 0.2 {}
+T {3 units, one 12 um finger as in the feed sources} 860 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 800 600 0 0 {name=Rrep1 W=1 L=7.45 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 800 570 2 0 {name=l43 sig_type=std_logic lab=vtr}
 C {lab_pin.sym} 800 630 2 0 {name=l44 sig_type=std_logic lab=vr1}
@@ -93,13 +93,13 @@ C {lab_pin.sym} 1180 0 0 0 {name=l101 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 1220 30 2 0 {name=l102 sig_type=std_logic lab=vt}
 C {lab_pin.sym} 1220 -30 2 0 {name=l103 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1220 0 2 0 {name=l104 sig_type=std_logic lab=vdd}
-T {R_t header, off in power-down: carries only the common-mode current of both pins, about 20 mV drop} 1240 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=Mhdrr L=0.18 W=25 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {R_t header, off in power-down: carries only the common-mode current of both pins, about 20 mV drop; 100 fingers of 20 um, the height of the drawn header row} 1240 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=Mhdrr L=0.18 W=25 nf=2 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1580 0 0 0 {name=l105 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 1620 30 2 0 {name=l106 sig_type=std_logic lab=vtr}
 C {lab_pin.sym} 1620 -30 2 0 {name=l107 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1620 0 2 0 {name=l108 sig_type=std_logic lab=vdd}
-T {replica header, 1/80 of Mhdr for the replica at 1/40 of one side} 1640 40 0 0 0.2 0.2 {}
+T {replica header, 1/80 of Mhdr for the replica at 1/40 of one side; two fingers of 12.5 um between the header halves} 1640 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 300 0 0 {name=Mpsp L=0.18 W=40 nf=4 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1180 300 0 0 {name=l109 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 1220 330 2 0 {name=l110 sig_type=std_logic lab=pup}
