@@ -112,9 +112,9 @@ proc finger_x {xs k} {return [expr {([lindex $xs $k] + [lindex $xs [expr {$k+1}]
 set cg_p [pitch $cg_l]
 set hdr_p [pitch $hdr_l]
 set sw_p [pitch 0.18]
-set cg_dev [concat [mos pfet_01v8_lvt $cg_w $cg_l [expr {$cg_nf + 2}] topc 0 botc 1] [expr {$cg_nf + 2}] $cg_p]
+set cg_dev [concat [mos pfet_01v8_lvt $cg_w $cg_l [expr {$cg_nf + 2}] topc 0 botc 1 viadrn +40] [expr {$cg_nf + 2}] $cg_p]
 set cgrep_dev [concat [mos pfet_01v8_lvt $cg_w $cg_l 3 topc 0 botc 1] 3 $cg_p]
-set feed_dev [concat [mos pfet_01v8_lvt $feed_w $feed_l [expr {$feed_nf + 2}] topc 1 botc 0] [expr {$feed_nf + 2}] $cg_p]
+set feed_dev [concat [mos pfet_01v8_lvt $feed_w $feed_l [expr {$feed_nf + 2}] topc 1 botc 0 viadrn +40] [expr {$feed_nf + 2}] $cg_p]
 set feedrep_dev [concat [mos pfet_01v8_lvt $feed_w $feed_l 3 topc 1 botc 0] 3 $cg_p]
 set hdr_dev [concat [mos pfet_01v8 $hdr_w $hdr_l $hdr_nf] $hdr_nf $hdr_p]
 set hdrr_dev [concat [mos pfet_01v8 $hdrr_w $hdr_l $hdrr_nf] $hdrr_nf $hdr_p]
@@ -143,7 +143,8 @@ select top cell
 # COMMON-GATE ROW
 # Wells A B R B A (A = Mcgp, B = Mcgn, R = Mrep), each tied to its own source by its ring.
 # Two dummy fingers per well, gate on the source. Sources leave upwards on m1 straps to the
-# pin tracks, drains on m2 downwards to tp and tn, gates on a bar at the bottom to ibcg.
+# pin tracks (every other source strip; the rest join them on a bar at the ring), drains on m2
+# downwards to tp and tn, gates on a bar at the bottom to ibcg.
 set well_ring_x [expr {($cg_nf + 2) * $cg_p / 2 + 0.145 + 0.62}]
 set rep_ring_x [expr {3 * $cg_p / 2 + 0.145 + 0.62}]
 set well_gap 2.4
@@ -160,10 +161,11 @@ set bar_y2 [expr {-$cg_w / 2 - 0.16}]
 # tracks of a pin are joined on m1 at both ends and in the middle.
 set track_h 1.8
 set track_y0 3.3
+set track_gap 2.0   ;# apart, as each pin's signal is the other's opposite
 set track_x [expr {$a_x + $well_ring_x + 1.7}]
 set n 0
 foreach name {inn_low inp_low inn_high inp_high} {
-    set y1 [expr {$track_y0 + $n * ($track_h + 0.5)}]
+    set y1 [expr {$track_y0 + $n * ($track_h + $track_gap)}]
     set tracks($name) [list $y1 [expr {$y1 + $track_h}]]
     rect m2 -$track_x $y1 $track_x [expr {$y1 + $track_h}]
     rect m3 -$track_x $y1 $track_x [expr {$y1 + $track_h}]
@@ -191,8 +193,8 @@ jumper inn 0.2
 
 # Bus of ibcg and the tp, tn tracks below the row, on m3.
 set ibcg_y1 -4.4;  set ibcg_y2 -3.8
-set tp_y1 -6.8;    set tp_y2 -4.9
-set tn_y1 -9.2;    set tn_y2 -7.3
+set tp_y1 -5.9;    set tp_y2 -4.9    ;# narrow and apart: the drains are current sources
+set tn_y1 -8.9;    set tn_y2 -7.9
 rect m3 [expr {-$track_x-2.0}] $ibcg_y1 $track_x $ibcg_y2
 rect m3 -$track_x $tp_y1 $track_x $tp_y2
 rect m3 -$track_x $tn_y1 $track_x $tn_y2
@@ -202,14 +204,20 @@ foreach {x src drn} $cg_wells {
     set nf [expr {$cg_nf + 2}]
     rect nwell [expr {$x-$well_ring_x-0.45}] [expr {$ring_bottom-0.45}] [expr {$x+$well_ring_x+0.45}] [expr {$ring_top+0.45}]
     ring nsd nsc [expr {$x-$well_ring_x}] $ring_bottom [expr {$x+$well_ring_x}] $ring_top
+    rect m1 [expr {$x-$well_ring_x}] [expr {$cg_w/2+0.25}] [expr {$x+$well_ring_x}] [expr {$ring_top+0.115}]
     lassign [track_of $src] t1 t2
     for {set k 0} {$k <= $nf} {incr k} {
         set sx [lindex $xs $k]
         if {$k == 0 || $k == $nf} {
+            rect m1 [expr {$sx-0.115}] [expr {-$cg_w/2}] [expr {$sx+0.115}] $ring_top
+        } elseif {$k % 4 == 3} {
             rect m1 [expr {$sx-0.115}] 0 [expr {$sx+0.115}] $ring_top
         } elseif {$k % 2 == 1} {
-            # source strap up to its track
-            rect m1 [expr {$sx-0.25}] [expr {$cg_w/2}] [expr {$sx+0.25}] $t2
+            # source strap up to its track, narrow where it crosses the other pin's track
+            set cross [lindex $tracks(inn_low) 1]
+            rect m1 [expr {$sx-0.25}] [expr {$cg_w/2}] [expr {$sx+0.25}] [expr {$track_y0-0.3}]
+            rect m1 [expr {$sx-0.15}] [expr {$track_y0-0.4}] [expr {$sx+0.15}] $t2
+            rect m1 [expr {$sx-0.25}] [expr {$src eq "inp" ? $cross+0.3 : $t1}] [expr {$sx+0.25}] $t2
             rect m1 [expr {$sx-0.115}] 0 [expr {$sx+0.115}] [expr {$cg_w/2}]
             via via1 [expr {$sx-0.13}] [expr {$t1+0.1}] [expr {$sx+0.13}] [expr {$t2-0.1}]
         } else {
@@ -219,8 +227,8 @@ foreach {x src drn} $cg_wells {
     # drain plate and its drop to tp or tn
     rect m2 [expr {[lindex $xs 2]-0.16}] -1.85 [expr {[lindex $xs [expr {$nf-2}]]+0.16}] -0.2
     lassign [expr {$drn eq "tp" ? [list $tp_y1 $tp_y2] : [list $tn_y1 $tn_y2]}] d1 d2
-    rect m2 [expr {$x-5.0}] $d1 [expr {$x+5.0}] -0.2
-    rect via2 [expr {$x-4.8}] [expr {$d1+0.2}] [expr {$x+4.8}] [expr {$d2-0.2}]
+    rect m2 [expr {$x-1.0}] $d1 [expr {$x+1.0}] -0.2
+    rect via2 [expr {$x-0.8}] [expr {$d1+0.15}] [expr {$x+0.8}] [expr {$d2-0.15}]
     # gate bar over the active fingers; dummy gates down to the ring
     set g1 [expr {[finger_x $xs 1] - 0.155}]
     set g2 [expr {[finger_x $xs [expr {$nf-2}]] + 0.155}]
@@ -275,6 +283,22 @@ rect m2 [expr {$rt_x0-0.6}] $vt_low_y1 [expr {-$rt_x0+0.6}] $vt_low_y2
 # m1 over vt_low too, but for a gap where the replica's nets cross it
 rect m1 [expr {$rt_x0-0.6}] $vt_low_y1 -1.55 $vt_low_y2
 rect m1 1.75 $vt_low_y1 [expr {-$rt_x0+0.6}] $vt_low_y2
+# Strips of one pin side by side (A A, B B) join at the bottom and go down together: the
+# B pairs cross inp's track once each, on a narrow strap.
+proc rt_down {net x1 x2} {
+    global rt_bottom_m1 tracks_top
+    set xm [expr {($x1 + $x2) / 2}]
+    rect m1 [expr {$x1-0.45}] $rt_bottom_m1 [expr {$x2+0.45}] [expr {$rt_bottom_m1+0.5}]
+    lassign [track_of $net high] t1 t2
+    if {$net eq "inp"} {
+        rect m1 [expr {$xm-0.45}] $t1 [expr {$xm+0.45}] [expr {$rt_bottom_m1+0.5}]
+    } else {
+        rect m1 [expr {$xm-0.45}] $t1 [expr {$xm+0.45}] $t2
+        rect m1 [expr {$xm-0.15}] $t2 [expr {$xm+0.15}] [expr {$rt_bottom_m1+0.5}]
+        rect m1 [expr {$xm-0.45}] [expr {$tracks_top+0.3}] [expr {$xm+0.45}] [expr {$rt_bottom_m1+0.5}]
+    }
+    via via1 [expr {$xm-0.39}] [expr {$t1+0.1}] [expr {$xm+0.39}] [expr {$t2-0.1}]
+}
 for {set i 0} {$i < $rt_n} {incr i} {
     set x [expr {$rt_x0 + $i * $rt_pitch}]
     set half [expr {$rt_w / 2 - 0.05}]
@@ -284,13 +308,15 @@ for {set i 0} {$i < $rt_n} {incr i} {
         continue
     }
     if {$i == 21 || $i == 22} continue
-    set j [expr {$i < 21 ? $i - 1 : $i - 23}]
-    set net [lindex {inp inn inn inp} [expr {$j % 4}]]
-    lassign [track_of $net high] t1 t2
-    rect m1 [expr {$x-$half}] $t1 [expr {$x+$half}] [expr {$rt_bottom_m1+0.5}]
-    via via1 [expr {$x-$half+0.06}] [expr {$t1+0.1}] [expr {$x+$half-0.06}] [expr {$t2-0.1}]
     rect m1 [expr {$x-$half}] [expr {$rt_top_m1-0.5}] [expr {$x+$half}] $vt_low_y2
     via via1 [expr {$x-$half+0.06}] [expr {$vt_low_y1+0.1}] [expr {$x+$half-0.06}] [expr {$vt_low_y2-0.1}]
+    set j [expr {$i < 21 ? $i - 1 : $i - 23}]
+    set net [lindex {inp inn inn inp} [expr {$j % 4}]]
+    if {$j == 0 || $j == 19} {
+        rt_down $net $x $x
+    } elseif {$j % 2 == 1} {
+        rt_down $net $x [expr {$x + $rt_pitch}]
+    }
 }
 set rep1_x [expr {$rt_x0 + 21 * $rt_pitch}]
 set rep2_x [expr {$rt_x0 + 22 * $rt_pitch}]
@@ -312,8 +338,8 @@ set feed_nfd [expr {$feed_nf + 2}]
 set feed_half_x [expr {$feed_nfd * $cg_p / 2 + 0.145}]
 set frep_half_x [expr {3 * $cg_p / 2 + 0.145}]
 set feed_xc [expr {$frep_half_x + 0.8 + $feed_half_x}]
-set fdn_y1 [expr {$feed_bottom + 0.4}];  set fdn_y2 [expr {$feed_bottom + 2.6}]  ;# inn
-set fdp_y1 [expr {$feed_bottom + 3.1}];  set fdp_y2 [expr {$feed_bottom + 5.3}]  ;# inp
+set fdn_y1 [expr {$feed_bottom + 0.4}];  set fdn_y2 [expr {$feed_bottom + 1.6}]  ;# inn
+set fdp_y1 [expr {$feed_bottom + 3.0}];  set fdp_y2 [expr {$feed_bottom + 4.2}]  ;# inp
 set fvt_y1 [expr {$feed_yc + 0.8}];      set fvt_y2 [expr {$feed_top - 0.4}]
 set pad_top [expr {$feed_top + 0.435}]
 set vrep_bar_y1 [expr {$pad_top + 0.165}]
@@ -327,7 +353,7 @@ foreach side {-1 1} {
     foreach k [list 0 [expr {$nf-1}]] s [list 0 $nf] {
         set gx [finger_x $xs $k]
         set sx [lindex $xs $s]
-        rect m1 [expr {$sx-0.115}] $feed_top [expr {$sx+0.115}] $pad_top
+        rect m1 [expr {$sx-0.115}] $feed_bottom [expr {$sx+0.115}] $pad_top
         rect m1 [expr {min($sx,$gx)-0.115}] [expr {$pad_top-0.23}] [expr {max($sx,$gx)+0.115}] $pad_top
     }
     for {set k 1} {$k < $nf - 1} {incr k} {
@@ -361,11 +387,11 @@ foreach side {-1 1} {
         foreach dx {0 3} {
             set x [expr {$xc + $side * ($rx + $dx)}]
             lassign $ry r1 r2
-            via via2 [expr {$x-0.6}] [expr {$r1+0.15}] [expr {$x+0.6}] [expr {$r2-0.15}]
-            via via3 [expr {$x-0.6}] [expr {$r1+0.15}] [expr {$x+0.6}] [expr {$r2-0.15}]
+            via via2 [expr {$x-0.4}] [expr {$r1+0.15}] [expr {$x+0.4}] [expr {$r2-0.15}]
+            via via3 [expr {$x-0.4}] [expr {$r1+0.15}] [expr {$x+0.4}] [expr {$r2-0.15}]
             lassign [track_of $net high] t1 t2
-            rect m4 [expr {$x-0.8}] $t1 [expr {$x+0.8}] $r2
-            via via3 [expr {$x-0.6}] [expr {$t1+0.2}] [expr {$x+0.6}] [expr {$t2-0.2}]
+            rect m4 [expr {$x-0.5}] $t1 [expr {$x+0.5}] $r2
+            via via3 [expr {$x-0.4}] [expr {$t1+0.2}] [expr {$x+0.4}] [expr {$t2-0.2}]
         }
     }
 }
