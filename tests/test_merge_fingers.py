@@ -66,6 +66,21 @@ class Merge(unittest.TestCase):
         self.assertEqual(self.lines[-1], ".ends")
 
 
+class Numbers(unittest.TestCase):
+    def test_scale_letters(self):
+        # Magic writes a perimeter over 1000 um as 3.16068k.
+        self.assertAlmostEqual(merge_fingers.number("3.16068k"), 3160.68)
+        self.assertAlmostEqual(merge_fingers.number("4.29"), 4.29)
+        self.assertAlmostEqual(merge_fingers.number("2f"), 2e-15)
+        values = merge_fingers.parameters(["ps=3.16068k", "w=12"], "X8")
+        self.assertAlmostEqual(values["ps"], 3160.68)
+        self.assertAlmostEqual(values["w"], 12.0)
+
+    def test_garbled_scale(self):
+        with self.assertRaises(merge_fingers.NetlistError):
+            merge_fingers.parameters(["ps=3.1x6k"], "X8")
+
+
 class Refusals(unittest.TestCase):
     def test_garbled_width(self):
         with self.assertRaises(merge_fingers.NetlistError):
