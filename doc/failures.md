@@ -43,6 +43,47 @@ Figures are from schematic runs of the named bench, unless an entry names the ex
   25 mV of drop, and the pins held within 35 mV of the holder's level. The drop still costs the
   common-gate pair's saturation margin at ff, 1.62 V, 125 C (29.4 to 13.3 mV, `inbuf_dc` design
   runs).
+- **Drawn buffer: DRC on the header.** At L = 0.18 um the kit's generator puts the gate contacts
+  alternately at the top and the bottom even when asked for one side, so the header's sources
+  could not leave upwards on m1, the top contacts sat on the n-well ring (Magic's licon.10 and
+  varactor rules), and the middle of each 24 um half was more than 15 um from a tap (LU.3). Fix:
+  pd bars on both sides joined at the ends, sources on an m2 plate, the ring 1 um above the
+  fingers and a tap column on each side of the replica header.
+- **Drawn buffer: an m1 hole between straps.** Source straps on every source strip of a
+  common-gate well stood 0.14 um apart; the m1 that Magic adds round each via closed the gap above
+  the ring into a hole (KLayout m1.7). Fix: straps on every other source strip, the rest joined
+  on a widened m1 bar at the ring.
+- **Drawn buffer: LVS.** The header's top bars were not joined across the halves (half the header
+  on a floating gate), the R_pu strips stopped 0.03 um short of the R_L contacts (the m1 on a
+  W = 8 um contact ends 2.10 um past the body, not 2.13 as on a 1 um strip), one dummy of the feed
+  replica had its outer strip on its own net, and a via of Mvoff was under the minimum size.
+  Each was fixed in layout/th_inbuf.tcl; DRC and LVS are clean.
+- **Drawn buffer: wiring capacitance cost 7% of the track bandwidth.** The first clean cut gave
+  1.298 GHz at ss_hot (`ac` of pam4_th with the buffer extracted) against 1.3945 GHz with its
+  schematic: the pins had 82 fF to each other and 79 fF each to vt, and tp and tn 16 fF to each
+  other. Dropping groups of extracted capacitors from the deck showed that the couplings between
+  the two pins, between each pin and its own output and between tp and tn cost most, and the pins'
+  capacitance to ground little. Fix: the pin tracks 2 um apart (they were 0.5), narrow straps where
+  one pin crosses the other's track, R_t strips of one pin going down in pairs, the feed and
+  common-gate drains on m1 only where their vias are, narrow tp and tn tracks and drops 2 um
+  apart: 1.3283 GHz with the merged extraction (pins 43 fF to each other, 50 fF to vt).
+- **Drawn buffer: 3.5% of track bandwidth to resistance.** A design run with the buffer extracted
+  with `parasitics = "rc"` gives 1.2813 GHz at ss_hot against 1.3283 GHz with capacitance only, far
+  over the 0.5% a block may add. About 3% of it is the contact resistance that Magic puts at the
+  ends of R_L (2.1 ohm at the tp end, 2.4 ohm at the vss end, about 5% on 86 ohm), which the kit's
+  res_high_po model already holds in its head resistance; with the resistors next to R_L's
+  terminals shorted in the deck the run gives 1.3224 GHz, and with the common-gate gates' poly and
+  contacts shorted as well 1.3315 GHz. Gate contacts at both ends of every common-gate finger
+  halved the gate resistance but added as much capacitance on ibcg (1.2782 GHz), so the cut was
+  not kept. Open. In the same runs the gain from the pins falls by 2.0 to 4.6% (contacts on the
+  common-gate sources); the inbuf_gain row is met with resistance too (0.945 worst, ss_hot).
+- **Drawn buffer: gain 2.5% above the schematic's.** The extracted fingers carry no nrs or nrd,
+  while the symbol's 0.29/W gives the schematic pair about 2 ohm of source resistance: inbuf_gain
+  is 1.071 extracted against 1.046 on the schematic at tt, 0.970 against 0.950 at ss_hot; with
+  nrs and nrd removed from the schematic's pair it gives 1.0745 at tt.
+- **merge_fingers refused the drawn buffer.** Magic writes a perimeter over 1000 um as 3.16068k
+  (the feed row's shared vt diffusion, given to one dummy finger); the parser took plain numbers
+  only. Fix: scale letters, k among them, in every parameter, with a test.
 
 ## Clock driver and sampling core (th_clkdrv, th_core)
 
