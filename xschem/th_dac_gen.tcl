@@ -10,8 +10,8 @@ carrying I_U. The kit's mismatch is a threshold shift of sigma 5.86 mV/sqrt(W L)
 current density the long units run with gm/I near 14 (1/V), so area alone would take the carry step's
 sigma only from 0.95 to about 0.39 half steps. A local diode of the units' own shape (W/L 1.25) runs
 them at gm/I near 6: about 1 % per unit, 0.16 half steps for the mid-scale carry (255 units).
-vbp_ref sees only Mref, two units of the old shape that copy the bias's diode; Mref's, the NMOS
-mirror's and Mld's errors scale every unit alike and leave the steps' ratios alone.}
+vbp_ref sees only Mref, four fingers of the bias diode's shape; Mref's, the NMOS mirror's and Mld's
+errors scale every unit alike and leave the steps' ratios alone.}
 
 # PORTS
 set n 0
@@ -21,13 +21,18 @@ foreach {p kind} {vdd iopin vss iopin vbp_ref ipin t0 ipin t1 ipin t2 ipin t3 ip
 }
 
 # LOCAL BIAS
-# 2 I_U from vbp_ref, x4 in the NMOS mirror, into 8 units' worth of diode: 8 I_U sets vbu with a
-# gm that settles the units' 18 pF of gate in about 0.1 us. L 2 NMOS at weak inversion keeps the
-# mirror output saturated with vbu at 0.2 V (ss, 1.62 V, -40 C).
-mos pfet_01v8 0 -1200 Mref 4 0.5 2 nref vbp_ref vdd vdd {2 units of the bias diode's shape (W 2 L 0.5): 2 I_U}
-mos nfet_01v8 400 -1200 Mn1 10 2 2 nref nref vss vss {NMOS diode}
-mos nfet_01v8 800 -1200 Mn2 40 2 8 vbu nref vss vss {4x Mn1: 8 I_U into Mld}
-mos pfet_01v8 1200 -1200 Mld 32 3.2 8 vbu vbu vdd vdd {8 units' diode: the units' gate}
+# ref_units copies of the bias diode (W 2 L 0.5, I_U each) feed an NMOS mirror of one W 5 L 2 finger
+# per I_U, which sinks diode_units x I_U from Mld, diode_units units of the array's own shape. After
+# pd falls, vbu slews from about 0.95 V (ss_cold) and must settle within the calibration's first step,
+# about 230 ns after bias_ok: 32 units settle the units' 18 pF to 0.6 mV (0.5 % of I_U) 180 ns after
+# bias_ok at ss_cold, 8 units took 660 ns. L 2 NMOS in weak inversion keep the mirror output
+# saturated with vbu at 0.24 V (ss, 1.62 V, -40 C).
+set ref_units 4
+set diode_units 32
+mos pfet_01v8 0 -1200 Mref [expr {2 * $ref_units}] 0.5 $ref_units nref vbp_ref vdd vdd {copies of the bias diode (W 2 L 0.5 a finger): I_U a finger}
+mos nfet_01v8 400 -1200 Mn1 [expr {5 * $ref_units}] 2 $ref_units nref nref vss vss {NMOS diode, I_U a finger}
+mos nfet_01v8 800 -1200 Mn2 [expr {5 * $diode_units}] 2 $diode_units vbu nref vss vss {the same fingers: diode_units x I_U into Mld}
+mos pfet_01v8 1200 -1200 Mld [expr {4 * $diode_units}] 3.2 $diode_units vbu vbu vdd vdd {units of the array: the units' gate}
 
 # CELLS: bit 0 is the half step (1 unit), bit k has 2^k units
 for {set k 0} {$k < 8} {incr k} {
