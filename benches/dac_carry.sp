@@ -1,13 +1,6 @@
 th_dac mid-scale carry step against the mean step, loaded by the input buffer as in pam4_th
-* The DAC drives tp and tn of the product's own input buffer (schematic: R_L and R_pu to each
-* output, the common-gate drains), biased by the product's own th_bias; the pins hang on a 100 ohm
-* line through 100 nF, as in pam4_th. The core's input (the switches' drains and the route) draws no
-* current at DC and is left out. The output is tp - tn.
-* Codes: 0, then 128, then bits 0 to 6 set one at a time up to 255, then bit 7 cleared: 127. Each DC
-* point flips one bit and starts from the last one.
-* LSB = (v(255) - v(0)) / 255, the mean of the 255 one-code steps between the end codes, 0.625 mV
-* nominal (the trim's half step). The carry step is v(128) - v(127): bit 7 against bits 0 to 6,
-* where all 255 units' errors meet. carry_err_lsb = |carry step / LSB - 1|.
+* The DAC drives tp and tn of the input buffer, biased by th_bias; the pins hang on the idle
+* 100 ohm line through 100 nF. The core's switches draw no current at DC and are left out.
 .include $ROOT/build/xschem/th_bias.spice
 .include $ROOT/build/xschem/th_inbuf.spice
 
@@ -15,7 +8,7 @@ th_dac mid-scale carry step against the mean step, loaded by the input buffer as
 vsupply vdd 0 {vdd}
 xbias vdd 0 0 ibcg vbp_ref bias_ok th_bias
 
-* LINE AND PADS: idle, AC-coupled
+* LINE AND PADS
 rlinep srcp 0 50
 rlinen srcn 0 50
 ccouplep srcp padp 100n
@@ -23,13 +16,15 @@ ccouplen srcn padn 100n
 cpadp padp 0 200f
 cpadn padn 0 200f
 
-* INPUT BUFFER: the DAC's load
+* INPUT BUFFER
 xinbuf vdd 0 0 padp padn tp tn ibcg th_inbuf
 
 * DAC
 xdut vdd 0 vbp_ref t0 t1 t2 t3 t4 t5 t6 t7 tp tn th_dac
 
-* CODE: vbits 0 gives code 0, 1 gives 128, 2 to 8 set bits 0 to 6 (129, 131, ... 255), 9 clears bit 7 (127)
+* CODE
+* vbits 0 gives code 0 and 1 gives 128; 2 to 8 set bits 0 to 6 one at a time (129, 131, ... 255);
+* 9 clears bit 7 (127). Each point flips one bit and starts from the last.
 vbits bits 0 0
 bt7 t7 0 v = {vdd} * (min(max(v(bits), 0), 1) - min(max(v(bits) - 8, 0), 1))
 bt0 t0 0 v = {vdd} * min(max(v(bits) - 1, 0), 1)
@@ -40,17 +35,19 @@ bt4 t4 0 v = {vdd} * min(max(v(bits) - 5, 0), 1)
 bt5 t5 0 v = {vdd} * min(max(v(bits) - 6, 0), 1)
 bt6 t6 0 v = {vdd} * min(max(v(bits) - 7, 0), 1)
 
-* 1 Tohm on each node (a picoampere at most) and tight tolerances: each point converges without
-* gmin stepping, and tp - tn holds to a microvolt against a 0.625 mV step.
-.options rshunt=1e12 reltol=1e-6 vntol=1e-9
+* tp - tn must hold to a microvolt against a 0.625 mV step. With 1 Tohm on each node and 500
+* iterations a point, every point of the extracted DAC converges without gmin stepping, which took
+* three times as long.
+.options rshunt=1e12 reltol=1e-6 vntol=1e-9 itl1=500 itl2=500
 
 .control
 set num_threads=1
 dc vbits 0 9 1
 let d = v(tp) - v(tn)
+
+* LSB: the mean of the 255 one-code steps between the end codes (the trim's half step)
 let lsb = (d[8] - d[0]) / 255
-let carry = d[1] - d[9]
-let carry_step_lsb = carry / lsb
+let carry_step_lsb = (d[1] - d[9]) / lsb
 let carry_err_lsb = abs(carry_step_lsb - 1)
 let lsb_mv = lsb * 1e3
 let range_mv = 1e3 * min(abs(d[8]), abs(d[0]))
