@@ -240,6 +240,32 @@ Figures are from schematic runs of the named bench, unless an entry names the ex
   fall, and uses Gear too.
 - **Start-up bench: dip_drop was 0 in 6 of 16 samples.** The count of bias_ok's rises, taken as a
   mean times the number of points, came out just under 1. Fix: the count is rounded.
+- **DAC carry step off by up to 2 LSB under mismatch.** Units of W 2, L 0.5 um on vbp_ref:
+  16 samples of `dac_carry` at tt give a carry step sigma of 0.94 LSB, 9 of 16 beyond 0.5 LSB.
+  Fix: units of W 4, L 3.2 um (12.8 times the area) on a local diode of their own shape, which
+  runs them at gm/I near 6 instead of 14; 0.38 LSB worst of 16 on the extracted DAC.
+- **The units' gate settled 0.66 us after bias_ok when pd fell.** With a local diode of 8 units,
+  vbu slews from about 0.95 V (ss_cold, held there in power-down) to 0.24 V through 18 pF of gate,
+  while the calibration decides its first step about 0.23 us after bias_ok (0.57 to 0.72 us over
+  the four corners, a scratch deck of th_bias, th_inbuf, th_core and th_dac with pd falling).
+  Fix: 32 diode units fed from four copies of the bias diode; vbu within 0.6 mV (0.5 % of the unit
+  current) 57 to 179 ns after bias_ok. It costs 36 unit currents, 0.25 mW at tt.
+- **DAC layout: half the devices missing.** The kit's generator, called after the top cell was
+  loaded, left the switches, inverters and mirror out of it. Fix: every device cell is made before
+  the top cell is loaded.
+- **DAC layout: nref, vbu and vss one net.** `$mirror_w / 2` with W = 5 is integer division in
+  Tcl, so the mirror's gate bar was drawn 0.5 um low, across its drain and source strips. Fix:
+  sizes written as reals.
+- **DAC layout: each trim bit shorted to its complement.** Each inverter column dropped t and its
+  complement on either side, and the two gate channels, at the same heights, both ran under both
+  drops. Fix: the complement drops at the column's left and t at its right, so the left channel
+  ends before the right one begins.
+- **DAC layout: LU.3, units up to 60 um from a tap.** The tap ring alone leaves the middle of the
+  128 x 129 um array beyond 15 um. Fix: an n-tap line in every channel above a row, its li joined
+  to m1 only at the source strips. Also an m2 notch at the inverters' inputs and an n-well edge on
+  their tap line.
+- **dac_carry took three times as long on the extracted DAC.** Every DC point fell back to gmin
+  stepping (8 to 56 s a sample). Fix: 500 iterations a point (itl1, itl2); about 6 s a sample.
 
 ## Comparator (th_comp)
 
