@@ -19,7 +19,7 @@ from collections import OrderedDict
 MOS = re.compile(r"^sky130_fd_pr__[np]fet_\w+$")
 
 
-SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
+SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "k": 1e3}
 
 
 class NetlistError(Exception):
@@ -27,7 +27,7 @@ class NetlistError(Exception):
 
 
 def number(text):
-    """A SPICE number: plain, or with one scale letter (Magic writes plain ones)."""
+    """A SPICE number: plain, or with one scale letter (Magic writes a perimeter over 1000 um as 4.04876k)."""
     scale = SCALE.get(text[-1:].lower(), 1.0)
     return float(text[:-1] if scale != 1.0 else text) * scale
 
@@ -52,7 +52,7 @@ def parameters(tokens, line):
             raise NetlistError(f"not a parameter: {token!r} in {line!r}")
         key, value = token.split("=", 1)
         try:
-            values[key.lower()] = float(value)
+            values[key.lower()] = number(value)
         except ValueError:
             raise NetlistError(f"not a number: {token!r} in {line!r}") from None
     return values

@@ -66,6 +66,17 @@ class Merge(unittest.TestCase):
         self.assertEqual(self.lines[-1], ".ends")
 
 
+class Scaled(unittest.TestCase):
+    def test_kilo_perimeter(self):
+        text, _, _ = merged("merge_scaled.spice")
+        devices = [fields(l) for l in text.splitlines() if l.startswith("Xm")]
+        self.assertEqual(len(devices), 1)
+        values = devices[0][2]
+        self.assertEqual(values["nf"], 2)
+        self.assertAlmostEqual(values["ps"], 4048.76)
+        self.assertAlmostEqual(values["as"], 546.87)
+
+
 class Refusals(unittest.TestCase):
     def test_garbled_width(self):
         with self.assertRaises(merge_fingers.NetlistError):
