@@ -1,6 +1,6 @@
 # SIZES
 # As in xschem/th_dac.sch: units of one W 4 L 3.2 finger, 2^k for bit k and one for the half step;
-# the local bias's diode of diode_units units in the same array.
+# the local bias's diode of diode_units units in the same array; switches of 0.125 um a unit.
 set unit_w 4.0;     set unit_l 3.2
 set diode_units 32; set ref_units 4
 set mirror_w 5.0;   set mirror_l 2.0
@@ -83,8 +83,8 @@ set pad_in 0.205;  set pad_out 0.435
 # Every generated cell is made before the top cell is loaded.
 proc switch_size {k} {
     set units [expr {$k == 0 ? 1 : 1 << $k}]
-    set nf [expr {$units >= 8 ? $units / 8 : 1}]
-    return [list $nf [expr {max(0.5, 0.5 * $units) / $nf}]]
+    set nf [expr {$units >= 32 ? $units / 32 : 1}]
+    return [list $nf [expr {max(0.5, 0.125 * $units) / $nf}]]
 }
 set unit_cell [device pfet_01v8 $unit_w $unit_l 1 topc 0 botc 1]
 for {set k 0} {$k < 8} {incr k} {
