@@ -47,7 +47,7 @@ for {set k 0} {$k < 8} {incr k} {
 
   # switch pair: bit 1 turns on the outp side. 0.125 um a unit: their drains load tp and tn, and
   # behind each on switch's 1/gm the cs node's junctions and wiring (0.4 to 0.65 pF drawn) load them
-  # less (track_bw 1.284 GHz at 0.5 um a unit, 1.426 at 0.125, ss_hot 125 C, the DAC extracted).
+  # less (track_bw 1.284 GHz at 0.5 um a unit, 1.440 at 0.125, ss_hot 125 C, the DAC extracted).
   # The units stay 0.29 V above saturation (bit 7, ss, idle line).
   set wsw [expr {0.125 * $units}]
   set nf [expr {$units >= 32 ? $units / 32 : 1}]

@@ -264,6 +264,12 @@ Figures are from schematic runs of the named bench, unless an entry names the ex
   128 x 129 um array beyond 15 um. Fix: an n-tap line in every channel above a row, its li joined
   to m1 only at the source strips. Also an m2 notch at the inverters' inputs and an n-well edge on
   their tap line.
+- **Drawn DAC took 5.7 % off the track bandwidth.** ac at ss 1.62 V 125 C gave 1.284 GHz with
+  the DAC extracted against 1.362 with its schematic (1.393 with the W 2, L 0.5 um units). Each cs
+  node carries 0.4 to 0.65 pF of drawn tracks and its units' drains, and behind an on switch of
+  0.5 um a unit (1/gm about 200 ohm for bit 7) that loads tp and tn within the band, as do the
+  switches' own drains. Fix: switches of 0.125 um a unit, which leave the units 0.29 V above
+  saturation (bit 7, ss, idle line); 1.440 GHz extracted, 1.454 on the schematic.
 - **dac_carry took three times as long on the extracted DAC.** Every DC point fell back to gmin
   stepping (8 to 56 s a sample). Fix: 500 iterations a point (itl1, itl2); about 6 s a sample.
 
