@@ -107,7 +107,8 @@ select top cell
 # slots holds one bit's (or the diode's) units. Pairs are taken in order of distance from the
 # centre and dealt out in a ruler sequence (bit 7 every second pair, bit 6 every fourth, ...), the
 # diode's 16 pairs evenly among them, so every bit has its centroid in the centre and about the
-# same spread. Ten corner slots and a ring of dummies (gates, sources and drains on vdd) surround it.
+# same spread. Ten slots at the ends of the outer rows and a ring of dummies (gates, sources and
+# drains on vdd) hold no unit.
 set px 4.4;  set py 9.9          ;# unit pitch, a row with its channel of tracks above it
 set cols 13; set rows 5          ;# active slots from -cols to cols, -rows to rows
 set spares {13 5 -13 -5 -13 5 13 -5 13 4 -13 -4 -13 4 13 -4 13 3 -13 -3}
