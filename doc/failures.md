@@ -243,13 +243,15 @@ Figures are from schematic runs of the named bench, unless an entry names the ex
 - **DAC carry step off by up to 2 LSB under mismatch.** Units of W 2, L 0.5 um on vbp_ref:
   16 samples of `dac_carry` at tt give a carry step sigma of 0.94 LSB, 9 of 16 beyond 0.5 LSB.
   Fix: units of W 4, L 3.2 um (12.8 times the area) on a local diode of their own shape, which
-  runs them at gm/I near 6 instead of 14; 0.38 LSB worst of 16 on the extracted DAC.
+  runs them at gm/I near 6 instead of 14; 0.32 LSB worst of 16 on the extracted DAC.
 - **The units' gate settled 0.66 us after bias_ok when pd fell.** With a local diode of 8 units,
   vbu slews from about 0.95 V (ss_cold, held there in power-down) to 0.24 V through 18 pF of gate,
   while the calibration decides its first step about 0.23 us after bias_ok (0.57 to 0.72 us over
   the four corners, a scratch deck of th_bias, th_inbuf, th_core and th_dac with pd falling).
   Fix: 32 diode units fed from four copies of the bias diode; vbu within 0.6 mV (0.5 % of the unit
-  current) 57 to 179 ns after bias_ok. It costs 36 unit currents, 0.25 mW at tt.
+  current) 57 to 179 ns after bias_ok, and within 0.05 to 0.40 mV of its final value when the
+  first decision is taken 222 to 232 ns after bias_ok (a copy of the power-down bench, four
+  corners). It costs 36 unit currents, 0.24 mW at tt.
 - **DAC layout: half the devices missing.** The kit's generator, called after the top cell was
   loaded, left the switches, inverters and mirror out of it. Fix: every device cell is made before
   the top cell is loaded.
