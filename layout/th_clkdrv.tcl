@@ -16,8 +16,8 @@ set devices {
     Mpa   p 24    6 {vdd pa vdd pa vdd pa vdd}
     Mnb   n 48   12 {vss phi vss phi vss phi vss phi vss phi vss phi vss}
     Mpb   p 64   16 {vdd phi vdd phi vdd phi vdd phi vdd phi vdd phi vdd phi vdd phi vdd}
-    Mnc   n 12    2 {vss phib vss}
-    Mpc   p 48    8 {vdd phib vdd phib vdd phib vdd phib vdd}
+    Mnc   n 12    4 {vss phib vss phib vss}
+    Mpc   p 72   24 {vdd phib vdd phib vdd phib vdd phib vdd phib vdd phib vdd phib vdd phib vdd phib vdd phib vdd phib vdd phib vdd}
 }
 # Columns of the chain, left to right: gate net, nmos, pmos. The pd inverter and the gating
 # devices stand beside the input stage; phi and phib leave on two spines of the same width and
@@ -36,6 +36,7 @@ set inner_w 0.5     ;# c0, c and pa, each one short gate load
 set spine_gap 1.5   ;# phi to phib, edge to edge: they swing apart, so coupling counts twice
 set strap_w 0.4     ;# m2 gate strap of a stage, on its input spine
 set ring_gap 1.6    ;# finger edge to the rail side of a ring: the gate straps end between
+set both_ends {Mnb Mpb Mnc Mpc}  ;# gate contacts at both ends of every finger: phi's and phib's edges
 
 set out_dir [file normalize [file join [file dirname [info script]] .. build layout]]
 file mkdir $out_dir
@@ -104,7 +105,7 @@ set wn 0; set wp 0
 foreach {gate n p} $columns {set wn [expr {max($wn, [wf $n])}]; set wp [expr {max($wp, [wf $p])}]}
 set yn 0.0
 set vss_y [expr {$yn - $wn / 2 - $ring_gap}]
-set p_ring_top [expr {$yn + $wn / 2 + 1.2}]
+set p_ring_top [expr {$yn + $wn / 2 + 1.3}]  ;# room for a second gate contact row
 set n_ring_bottom [expr {$p_ring_top + 1.6}]
 set yp [expr {$n_ring_bottom + 1.3 + $wp / 2}]
 set vdd_y [expr {$yp + $wp / 2 + $ring_gap}]
@@ -156,11 +157,28 @@ proc fet {name xc yc gx {spans {}}} {
     # Gate bars over the kit's contact rows (a pmos's sit 0.045 further out).
     set off [expr {$kind eq "n" ? 0.16 : 0.205}]
     set last [expr {[strip_x $name $xc $nf] - $fp / 2 + 0.145}]
+    # The kit contacts a multi-finger gate at one end only, the first finger at the bottom and
+    # then alternately. A device in both_ends gets each finger's other end too: its poly runs out
+    # between the kit's heads to a head of its own in a second row, 0.21 beyond the first, which
+    # halves the poly from a contact to the channel.
+    set both [expr {$name in $::both_ends && $nf > 1}]
+    if {$both} {
+        for {set k 0} {$k < $nf} {incr k} {
+            set x [expr {$xc + ($k + 0.5 - $nf / 2.0) * $fp}]
+            set side [expr {$k % 2 == 0 ? 1 : -1}]
+            set y2 [expr {$yc + $side * ($h + $off + 0.655)}]
+            rect poly [expr {$x-0.075}] [expr {$yc + $side * $h}] [expr {$x+0.075}] $y2
+            at poly $x $y2 0.165 0.165
+            at pc $x $y2 0.085 0.085
+            at li $x $y2 0.165 0.085
+            at mcon $x $y2 0.085 0.085
+        }
+    }
     foreach side {1 -1} {
         set ya [expr {$yc + $side * ($h + $off)}]
-        set yb [expr {$yc + $side * ($h + $off + 0.29)}]
+        set yb [expr {$yc + $side * ($h + $off + ($both ? 0.8 : 0.29))}]
         rect m1 [expr {$gx-0.16}] $ya $last $yb
-        via1 $gx [expr {($ya + $yb) / 2}]
+        via1 $gx [expr {$yc + $side * ($h + $off + 0.145)}]
     }
     set ::rows($name) [list [expr {$yc+$d1}] [expr {$yc+$d2}]]
 }

@@ -58,18 +58,18 @@ C {lab_pin.sym} 1220 330 2 0 {name=l30 sig_type=std_logic lab=phi}
 C {lab_pin.sym} 1220 270 2 0 {name=l31 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1220 300 2 0 {name=l32 sig_type=std_logic lab=vdd}
 T {phi rise starts the track, which has the whole high phase} 1260 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=Mnc L=0.15 W=12 nf=2 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=Mnc L=0.15 W=12 nf=4 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1580 0 0 0 {name=l33 sig_type=std_logic lab=phi}
 C {lab_pin.sym} 1620 -30 2 0 {name=l34 sig_type=std_logic lab=phib}
 C {lab_pin.sym} 1620 30 2 0 {name=l35 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1620 0 2 0 {name=l36 sig_type=std_logic lab=vss}
-T {two half-size dummies, driven from phi so phib rises after the switch is off} 1660 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 300 0 0 {name=Mpc L=0.15 W=48 nf=8 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {two half-size dummies, driven from phi so phib rises after the switch is off; 3 um fingers keep each gate's poly short} 1660 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 300 0 0 {name=Mpc L=0.15 W=72 nf=24 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1580 300 0 0 {name=l37 sig_type=std_logic lab=phi}
 C {lab_pin.sym} 1620 330 2 0 {name=l38 sig_type=std_logic lab=phib}
 C {lab_pin.sym} 1620 270 2 0 {name=l39 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1620 300 2 0 {name=l40 sig_type=std_logic lab=vdd}
-T {4x the NMOS: phib rises 10 to 30 ps after phi falls; a longer gap dips the hold nodes and the outputs recover into hold} 1660 340 0 0 0.2 0.2 {}
+T {4x the NMOS: phib rises 10 to 30 ps after phi falls; a longer gap dips the hold nodes and the outputs recover into hold; 3 um fingers keep each gate's poly short} 1660 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=Mn0g L=0.15 W=2 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 600 0 0 {name=l101 sig_type=std_logic lab=pdb}
 C {lab_pin.sym} 20 570 2 0 {name=l102 sig_type=std_logic lab=gate0}
