@@ -13,11 +13,11 @@ set devices {
     Mn1   n 4     1 {vss c}
     Mp1   p 8     2 {vdd c vdd}
     Mna   n 8     2 {vss pa vss}
-    Mpa   p 24    6 {vdd pa vdd pa vdd pa vdd}
+    Mpa   p 36   12 {vdd pa vdd pa vdd pa vdd pa vdd pa vdd pa vdd}
     Mnb   n 48   12 {vss phi vss phi vss phi vss phi vss phi vss phi vss}
     Mpb   p 64   16 {vdd phi vdd phi vdd phi vdd phi vdd phi vdd phi vdd phi vdd phi vdd}
     Mnc   n 12    4 {vss phib vss phib vss}
-    Mpc   p 72   24 {vdd phib vdd phib vdd phib vdd phib vdd phib vdd phib vdd phib vdd phib vdd phib vdd phib vdd phib vdd phib vdd}
+    Mpc   p 96   32 {vdd phib vdd phib vdd phib vdd phib vdd phib vdd phib vdd phib vdd phib vdd phib vdd phib vdd phib vdd phib vdd phib vdd phib vdd phib vdd phib vdd}
 }
 # Columns of the chain, left to right: gate net, nmos, pmos. The pd inverter and the gating
 # devices stand beside the input stage; phi and phib leave on two spines of the same width and
@@ -37,6 +37,7 @@ set spine_gap 1.5   ;# phi to phib, edge to edge: they swing apart, so coupling 
 set strap_w 0.4     ;# m2 gate strap of a stage, on its input spine
 set ring_gap 1.6    ;# finger edge to the rail side of a ring: the gate straps end between
 set both_ends {Mnb Mpb Mnc Mpc}  ;# gate contacts at both ends of every finger: phi's and phib's edges
+set lvt {Mnb}       ;# phi's pull-down: a low threshold speeds phi's fall where it is slowest, ss at -40 C
 
 set out_dir [file normalize [file join [file dirname [info script]] .. build layout]]
 file mkdir $out_dir
@@ -89,7 +90,8 @@ set fp [pitch $l]
 foreach {name kind w nf nets} $devices {
     set wf [expr {round(100.0 * $w / $nf) / 100.0}]
     set dev($name) [list $kind $wf $nf $nets]
-    set cell($name) [magic::gencell_makecell sky130::sky130_fd_pr__${kind}fet_01v8 w $wf l $l nf $nf guard 0]
+    set flavour [expr {$name in $lvt ? "_lvt" : ""}]
+    set cell($name) [magic::gencell_makecell sky130::sky130_fd_pr__${kind}fet_01v8$flavour w $wf l $l nf $nf guard 0]
 }
 proc wf {name} {global dev; return [lindex $dev($name) 1]}
 proc nf {name} {global dev; return [lindex $dev($name) 2]}
@@ -288,10 +290,16 @@ foreach x [list $gx(0) $gx(2)] {
 ring psd psc $ring_left $vss_y $ring_right $p_ring_top
 ring nsd nsc $ring_left $n_ring_bottom $ring_right $vdd_y
 rect nwell [expr {$ring_left-0.45}] [expr {$n_ring_bottom-0.45}] [expr {$ring_right+0.45}] [expr {$vdd_y+0.45}]
-foreach y [list $vss_y $vdd_y] {
+# The m2 rails run 1.9 um wide, out from the rows; vdd's is doubled in m3 (no m3 crosses it; the
+# spines cross vss's). The last stages at the right end draw most of the current.
+foreach y [list $vss_y $vdd_y] out {-1 1} {
     rect m1 [expr {$ring_left-0.115}] [expr {$y-0.3}] [expr {$ring_right+0.115}] [expr {$y+0.3}]
     rect via1 [expr {$ring_left+0.3}] [expr {$y-0.13}] [expr {$ring_right-0.3}] [expr {$y+0.13}]
-    rect m2 [expr {$ring_left-0.115}] [expr {$y-0.5}] [expr {$ring_right+0.115}] [expr {$y+0.5}]
+    rect m2 [expr {$ring_left-0.115}] [expr {$y-0.5*$out}] [expr {$ring_right+0.115}] [expr {$y+1.4*$out}]
+}
+rect m3 [expr {$ring_left-0.115}] [expr {$vdd_y-0.5}] [expr {$ring_right+0.115}] [expr {$vdd_y+1.4}]
+foreach dy {0 0.7} {
+    rect via2 [expr {$ring_left+0.3}] [expr {$vdd_y+$dy-0.14}] [expr {$ring_right-0.3}] [expr {$vdd_y+$dy+0.14}]
 }
 
 # PORTS
@@ -300,8 +308,8 @@ proc pin {name layer x y} {
     label $name c $layer
     port make
 }
-pin vdd m2 [expr {$ring_left + 0.3}] $vdd_y
-pin vss m2 [expr {$ring_left + 0.3}] $vss_y
+pin vdd m2 [expr {$ring_right - 0.3}] $vdd_y
+pin vss m2 [expr {$ring_right - 0.3}] $vss_y
 pin pd m3 $gx(0) [expr {$pin_y + 0.3}]
 pin clk m3 $gx(2) [expr {$pin_y + 0.3}]
 pin phi m3 $gx(6) [expr {$pin_y + 0.3}]

@@ -40,13 +40,13 @@ C {lab_pin.sym} 820 -30 2 0 {name=l18 sig_type=std_logic lab=pa}
 C {lab_pin.sym} 820 30 2 0 {name=l19 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 0 2 0 {name=l20 sig_type=std_logic lab=vss}
 T {fanout of 4 into the phi driver} 860 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 300 0 0 {name=Mpa L=0.15 W=24 nf=6 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 300 0 0 {name=Mpa L=0.15 W=36 nf=12 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 780 300 0 0 {name=l21 sig_type=std_logic lab=c}
 C {lab_pin.sym} 820 330 2 0 {name=l22 sig_type=std_logic lab=pa}
 C {lab_pin.sym} 820 270 2 0 {name=l23 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 820 300 2 0 {name=l24 sig_type=std_logic lab=vdd}
 T {3x the NMOS: pa rises fast, so phi falls fast} 860 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=Mnb L=0.15 W=48 nf=12 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 0 0 0 {name=Mnb L=0.15 W=48 nf=12 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1180 0 0 0 {name=l25 sig_type=std_logic lab=pa}
 C {lab_pin.sym} 1220 -30 2 0 {name=l26 sig_type=std_logic lab=phi}
 C {lab_pin.sym} 1220 30 2 0 {name=l27 sig_type=std_logic lab=vss}
@@ -64,7 +64,7 @@ C {lab_pin.sym} 1620 -30 2 0 {name=l34 sig_type=std_logic lab=phib}
 C {lab_pin.sym} 1620 30 2 0 {name=l35 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1620 0 2 0 {name=l36 sig_type=std_logic lab=vss}
 T {two half-size dummies, driven from phi so phib rises after the switch is off; 3 um fingers keep each gate's poly short} 1660 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 300 0 0 {name=Mpc L=0.15 W=72 nf=24 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 300 0 0 {name=Mpc L=0.15 W=96 nf=32 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1580 300 0 0 {name=l37 sig_type=std_logic lab=phi}
 C {lab_pin.sym} 1620 330 2 0 {name=l38 sig_type=std_logic lab=phib}
 C {lab_pin.sym} 1620 270 2 0 {name=l39 sig_type=std_logic lab=vdd}
