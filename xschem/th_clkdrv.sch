@@ -45,13 +45,13 @@ C {lab_pin.sym} 780 300 0 0 {name=l21 sig_type=std_logic lab=c}
 C {lab_pin.sym} 820 330 2 0 {name=l22 sig_type=std_logic lab=pa}
 C {lab_pin.sym} 820 270 2 0 {name=l23 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 820 300 2 0 {name=l24 sig_type=std_logic lab=vdd}
-T {3x the NMOS: pa rises fast, so phi falls fast} 860 340 0 0 0.2 0.2 {}
+T {4.5x the NMOS: pa rises fast, so phi falls fast (24 um left phi's fall slow with the contacts' resistance); 3 um fingers} 860 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 0 0 0 {name=Mnb L=0.15 W=48 nf=12 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1180 0 0 0 {name=l25 sig_type=std_logic lab=pa}
 C {lab_pin.sym} 1220 -30 2 0 {name=l26 sig_type=std_logic lab=phi}
 C {lab_pin.sym} 1220 30 2 0 {name=l27 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 0 2 0 {name=l28 sig_type=std_logic lab=vss}
-T {two 48 um switch gates; a fast fall lets phib follow phi closely} 1260 40 0 0 0.2 0.2 {}
+T {two 48 um switch gates; a fast fall lets phib follow phi closely; low threshold, for phi's tail at ss -40 C, where pa is not yet up} 1260 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 300 0 0 {name=Mpb L=0.15 W=64 nf=16 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1180 300 0 0 {name=l29 sig_type=std_logic lab=pa}
 C {lab_pin.sym} 1220 330 2 0 {name=l30 sig_type=std_logic lab=phi}
@@ -69,7 +69,7 @@ C {lab_pin.sym} 1580 300 0 0 {name=l37 sig_type=std_logic lab=phi}
 C {lab_pin.sym} 1620 330 2 0 {name=l38 sig_type=std_logic lab=phib}
 C {lab_pin.sym} 1620 270 2 0 {name=l39 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1620 300 2 0 {name=l40 sig_type=std_logic lab=vdd}
-T {4x the NMOS: phib rises 10 to 30 ps after phi falls; a longer gap dips the hold nodes and the outputs recover into hold; 3 um fingers keep each gate's poly short} 1660 340 0 0 0.2 0.2 {}
+T {8x the NMOS: phib rises 10 to 40 ps after phi falls, with the wiring's and contacts' resistance too; a longer gap dips the hold nodes and the outputs recover into hold; 3 um fingers keep each gate's poly short} 1660 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=Mn0g L=0.15 W=2 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 600 0 0 {name=l101 sig_type=std_logic lab=pdb}
 C {lab_pin.sym} 20 570 2 0 {name=l102 sig_type=std_logic lab=gate0}
