@@ -51,6 +51,17 @@ Figures are from schematic runs of the named bench, unless an entry names the ex
   Fix: phib is an inverter driven from phi, so it always rises after phi falls. The skew is then
   22 ps at tt, 34 ps at ss_cold and 17 ps at ff_hot against a 20 ps target (`clkdrv` bench in
   `make runs`); it is kept over the target at tt and ss_cold because a leading phib costs far more.
+- **Drawn clock driver: phib 53 ps behind phi at ss_cold with the wiring's resistance.** The first
+  drawing (gates contacted at one end, phib's stage in 6 um fingers, 64 um PMOS) passed `clkdrv_lag`
+  on capacitance only (23.6 ps tt, 37.9 ps ss_cold), but a design run with `parasitics = "rc"` on
+  the driver and the core gave 53.2 ps at ss_cold (the driver with resistance alone 53.9, the core
+  alone 37.3). An effective-resistance sum over the resistive extraction put about 1.2 kohm of
+  poly and contacts in series with each finger's gate in the last stage. Fix: gate contacts at
+  both ends of the last two stages' fingers, phib's stage in 3 um fingers with its PMOS 96 um,
+  pa's PMOS 36 um so phi falls fast, phi's pull-down low-threshold for its tail at ss -40 C, and
+  rails 1.9 um wide with vdd doubled in m3. `signoff run signoff/th_clkdrv.toml`: 19.2 (tt),
+  30.5 (ss_cold), 25.4 (ss_hot), 13.4 ps (ff_hot); the same with `parasitics = "rc"` on both
+  cells (build/scratch copy): 23.9, 37.6, 30.1, 16.1 ps, within the 40 ps row.
 - **Droop of 40 uV/ns at ff_hot, common to both hold nodes.** vbp_ref settles for tens of ns after
   the DAC and follower steps, and the follower tops' current drift reaches the hold nodes through
   the followers (0.16 uV/ns with vbp_ref forced stiff). Fix: a 3.6 pF MIM bypass from vbp_ref to vdd
