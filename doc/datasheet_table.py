@@ -15,32 +15,33 @@ import tomllib
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
-# What each bench simulates: every bench with th_core in it runs on its extraction.
+# What each bench simulates. "Extracted cells" are the four drawn ones, th_inbuf, th_dac,
+# th_clkdrv and th_core, each from its layout's extraction; th_comp and th_bias are schematics.
 SOURCE = {
-    "channel": "extracted core, logic co-simulated",
-    "ac": "extracted core",
-    "droop": "extracted core",
-    "noise": "extracted core",
-    "offset_mc": "model with th_cal, from extracted-core runs",
-    "model": "model against extracted core",
-    "startup": "schematic",
+    "channel": "extracted cells, logic co-simulated",
+    "ac": "extracted cells",
+    "droop": "extracted cells",
+    "noise": "extracted cells",
+    "offset_mc": "model with th_cal, from extracted-cell runs",
+    "model": "model against extracted cells",
+    "startup": "schematic bias, extracted DAC",
     "stability": "schematic",
-    "dac_dc": "schematic",
-    "inbuf_dc": "schematic",
+    "dac_dc": "extracted DAC, schematic bias",
+    "inbuf_dc": "extracted buffer and DAC",
     "comp": "schematic",
     "logic": "Icarus",
     "flow": "OpenROAD, sky130hd",
-    "powerdown": "extracted core, logic co-simulated",
-    "pd_cells": "extracted core",
-    "wake_cm": "extracted core",
+    "powerdown": "extracted cells, logic co-simulated",
+    "pd_cells": "extracted cells",
+    "wake_cm": "extracted cells",
 }
 
 
 # Figures of a bench that come from another part of its run.
 FIGURE_SOURCE = {
-    "offset_mc.transistor_residual_mv": "extracted core, logic co-simulated",
-    "offset_mc.cal_us": "extracted core, logic co-simulated",
-    "offset_mc.residual_diff_mv": "extracted core against the model",
+    "offset_mc.transistor_residual_mv": "extracted cells, logic co-simulated",
+    "offset_mc.cal_us": "extracted cells, logic co-simulated",
+    "offset_mc.residual_diff_mv": "extracted cells against the model",
 }
 
 
