@@ -118,7 +118,7 @@ is on the pending list), ngspice 45 with XSPICE d_cosim and its ivlng.so, xschem
 `$FLOW_HOME` (the logic's flow), Tcl, Python 3, and sky130A under `$PDK_ROOT`.
 
 ```
-make        # netlist the cells, draw the core, compile the logic and the model, run the channel at tt
+make        # netlist the cells, draw and extract the drawn cells, compile the logic and the model, run the channel at tt
 make test   # what CI runs: build, measurement and logic tests, pending list, signoff run
 ```
 
@@ -126,7 +126,9 @@ Longer runs are make targets whose results are recorded in `doc/review.md`: `mak
 (headroom, supply step, power-up), `make crossings` (each block's shortest bench where the ranges
 cross: ss at 1.98 V and -40 C, ff at 1.62 V and 125 C, passives high and low with tt transistors)
 and `make mismatch` (30 fixed-seed samples of offset_mc, start-up and comparator benches at every
-corner). `make layout` draws the sampling core (`layout/th_core.tcl`) into `build/layout/`;
+corner). `make layout` draws the four drawn cells (`layout/th_*.tcl`) into `build/layout/`, and `make
+merged` writes their extractions with parallel fingers merged (`layout/merge_fingers.py`) into
+`build/merged/`;
 `make plots` draws the datasheet's plots from the last sign-off run (gnuplot).
 
 ## Files
@@ -134,14 +136,14 @@ corner). `make layout` draws the sampling core (`layout/th_core.tcl`) into `buil
 | Path | Contents |
 |---|---|
 | `xschem/` | leaf cells, kept in xschem; `th_dac.sch`, a regular array, is typed out by `th_dac_gen.tcl` |
-| `layout/` | Magic Tcl script of the sampling core, and the script of its plot |
-| `spice/pam4_th.spice` | the level above: cells, wire-load estimates, logic, bridges and kit buffers |
+| `layout/` | Magic Tcl scripts of the drawn cells (th_inbuf, th_dac, th_clkdrv, th_core), the finger merge of their extractions and the script of their plots |
+| `spice/` | the level above, `pam4_th.spice` (cells, logic, bridges and kit buffers), and `th_routes.spice`, the estimated loads of the routes between the cells |
 | `rtl/th_cal.sv` | calibration logic |
 | `model/` | real-number model of pam4_th (one module per analog cell, around th_cal) and its runner |
 | `tb/` | self-checking logic bench (through the model) and reset test |
 | `flow/` | the logic through the stock OpenROAD flow on sky130hd: configuration, constraints, script, and the power-down current estimate from its power report |
 | `benches/` | ngspice decks of the sign-off rows, the model and offset_mc command benches, the held-level measurement |
 | `runs/` | decks run outside the rows, with their configuration |
-| `signoff/` | the configurations (the channel, kind models; the drawn core, kind analog), the locked limits and the pending list |
+| `signoff/` | the configurations (the channel, kind models; each drawn cell, kind analog), the locked limits and the pending list |
 | `tests/` | measurement tests and their cases, planted faults |
 | `doc/` | datasheet and its plots, design failures, review status, design review |
