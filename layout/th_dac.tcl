@@ -1,6 +1,6 @@
 # SIZES
 # As in xschem/th_dac.sch: units of one W 4 L 3.2 finger, 2^k for bit k and one for the half step;
-# the local bias's diode of diode_units units in the same array; switches of 0.125 um a unit.
+# the local bias's diode of diode_units units in the same array; standard-threshold switches of 0.5 um a unit.
 set unit_w 4.0;     set unit_l 3.2
 set diode_units 32; set ref_units 4
 set mirror_w 5.0;   set mirror_l 2.0
@@ -83,13 +83,13 @@ set pad_in 0.205;  set pad_out 0.435
 # Every generated cell is made before the top cell is loaded.
 proc switch_size {k} {
     set units [expr {$k == 0 ? 1 : 1 << $k}]
-    set nf [expr {$units >= 32 ? $units / 32 : 1}]
-    return [list $nf [expr {max(0.5, 0.125 * $units) / $nf}]]
+    set nf [expr {$units >= 8 ? $units / 8 : 1}]
+    return [list $nf [expr {max(0.5, 0.5 * $units) / $nf}]]
 }
 set unit_cell [device pfet_01v8 $unit_w $unit_l 1 topc 0 botc 1]
 for {set k 0} {$k < 8} {incr k} {
     lassign [switch_size $k] nf wf
-    set switch_cell($k) [device pfet_01v8_lvt $wf $switch_l $nf topc 1 botc 0]
+    set switch_cell($k) [device pfet_01v8 $wf $switch_l $nf topc 1 botc 0]
     set wn($k) [expr {$k >= 6 ? 1.68 : 0.42}]
     set wp($k) [expr {$k >= 6 ? 3.36 : 0.84}]
     set inverter_p($k) [device pfet_01v8 $wp($k) $inverter_l 1 topc 1 botc 0]
@@ -170,6 +170,7 @@ proc drain_to {x y track} {
 for {set r [expr {-$rows - 1}]} {$r <= $rows + 1} {incr r} {
     set y [expr {$r * $py}]
     set first ""
+    array unset drains
     for {set c [expr {-$cols - 1}]} {$c <= $cols + 1} {incr c} {
         set x [expr {$c * $px}]
         place $unit_cell $x $y
@@ -187,6 +188,7 @@ for {set r [expr {-$rows - 1}]} {$r <= $rows + 1} {incr r} {
             drain_to [expr {$x+$strip_x}] $y $track_ld
         } else {
             drain_to [expr {$x+$strip_x}] $y [expr {$track_cs + 0.5 * $b}]
+            lappend drains($b) [expr {$x+$strip_x}]
         }
         via1 $x [expr {$y + ($bar_lo + $bar_hi) / 2}] h
     }
@@ -206,10 +208,18 @@ for {set r [expr {-$rows - 1}]} {$r <= $rows + 1} {incr r} {
     strap m2 0.3 -$ring_x [expr {$y+$track_vdd}] $ring_x [expr {$y+$track_vdd}]
     foreach side {-1 1} {via1 [expr {$side*$ring_x}] [expr {$y+$track_vdd}]}
     if {abs($r) <= $rows} {
+        # A bit's track runs only from its row's units to the nearer collector: a track across
+        # the whole array in every row gave each cs node 0.4 pF, which its switch (up to 35 kohm
+        # for the small bits) charges over several ns, so the held value remembered the line.
         for {set k 0} {$k < 8} {incr k} {
+            if {![info exists drains($k)]} continue
             set ty [expr {$y + $track_cs + 0.5 * $k}]
-            strap m2 0.3 -[collector $k] $ty [collector $k] $ty
-            foreach side {-1 1} {via2 [expr {$side*[collector $k]}] $ty}
+            set lo [tcl::mathfunc::min {*}$drains($k)]
+            set hi [tcl::mathfunc::max {*}$drains($k)]
+            set side [expr {$lo + $hi < 0 ? -1 : 1}]
+            set xc [expr {$side * [collector $k]}]
+            strap m2 0.3 [expr {$side < 0 ? $xc : $lo}] $ty [expr {$side < 0 ? $hi : $xc}] $ty
+            via2 $xc $ty
         }
         strap m2 0.3 -[collector 9] [expr {$y+$track_ld}] [expr {($cols+0.5)*$px}] [expr {$y+$track_ld}]
         via2 -[collector 9] [expr {$y+$track_ld}]

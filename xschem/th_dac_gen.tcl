@@ -45,15 +45,16 @@ for {set k 0} {$k < 8} {incr k} {
   mos nfet_01v8 0 $y Minvn$k $wn 0.15 1 t${k}b t$k vss vss [expr {$k == 6 ? {inverter, 4x for the large switch gates} : {inverter for the complement}}]
   mos pfet_01v8 400 $y Minvp$k $wp 0.15 1 t${k}b t$k vdd vdd {2x n for a balanced edge}
 
-  # switch pair: bit 1 turns on the outp side. 0.125 um a unit: their drains load tp and tn, and
-  # behind each on switch's 1/gm the cs node's junctions and wiring (0.4 to 0.65 pF drawn) load them
-  # less (track_bw 1.284 GHz at 0.5 um a unit, 1.440 at 0.125, ss_hot 125 C, the DAC extracted).
-  # The units stay 0.29 V above saturation (bit 7, ss, idle line).
-  set wsw [expr {0.125 * $units}]
-  set nf [expr {$units >= 32 ? $units / 32 : 1}]
-  if {$wsw < 0.5} { set wsw 0.5 }
-  mos pfet_01v8_lvt 800 $y Mswp$k $wsw 0.35 $nf outp t${k}b cs$k vdd {lvt, fingers of at most 4 um, cascodes the sources}
-  mos pfet_01v8_lvt 1200 $y Mswn$k $wsw 0.35 $nf outn t$k cs$k vdd {same as the outp side}
+  # switch pair: bit 1 turns on the outp side. With low-threshold switches of 0.125 um a unit the
+  # on switch sat in triode at the high track common mode (0.63 V, ff_hot), the drawn cs node
+  # (0.4 to 0.65 pF) followed tp through it over about a nanosecond, and the held value kept 2 % of
+  # the symbol before (held_memory 8.1 mV, channel ff_hot, the DAC extracted). Standard-threshold
+  # switches of 0.5 um a unit, bodies on vdd, keep cs off tp: 1.2 mV there, 2.5 mV at ss_cold, and
+  # the units stay saturated at ss_cold (dac_range 74.3 mV).
+  set wsw [expr {max(0.5, 0.5 * $units)}]
+  set nf [expr {$units >= 8 ? $units / 8 : 1}]
+  mos pfet_01v8 800 $y Mswp$k $wsw 0.35 $nf outp t${k}b cs$k vdd {standard threshold, fingers of 4 um}
+  mos pfet_01v8 1200 $y Mswn$k $wsw 0.35 $nf outn t$k cs$k vdd {same as the outp side}
 
   # unit sources: the bit's 2^k units as one device of 2^k fingers, W 4 L 3.2 each. The kit draws a
   # device's mismatch with sigma over sqrt(W L) of all its fingers, the spread of the sum of 2^k

@@ -326,6 +326,20 @@ Figures are from schematic runs of the named bench, unless an entry names the ex
   saturation (bit 7, ss, idle line); 1.440 GHz extracted, 1.454 on the schematic.
 - **dac_carry took three times as long on the extracted DAC.** Every DC point fell back to gmin
   stepping (8 to 56 s a sample). Fix: 500 iterations a point (itl1, itl2); about 6 s a sample.
+- **Held value remembered the symbol before on the drawn DAC (held_memory 8.1 mV, ff_hot).** With
+  all four drawn cells extracted, the sign-off run of bc46ca7 gave `held_memory` 4.1 (tt), 4.6
+  (ss_cold), 5.9 (ss_hot) and 8.1 mV (ff_hot) against 4; with the DAC's schematic instead, 0.68 mV
+  at ff_hot, and with its extraction but the cs nodes' wiring capacitors removed, 1.5 mV. A fit of
+  the held samples on the symbols around each gave 2 % of the symbol before at ff_hot. Cause: the
+  low-threshold switches (0.125 um a unit) sat in triode at the high track common mode (0.63 V),
+  so each bit's drawn cs node, 0.4 to 0.63 pF since every row carried all eight tracks across the
+  array, followed tp through 1 to 35 kohm, a pole-zero pair at about a nanosecond. Attempts, each
+  by `channel` at ff_hot in a design run: (1) each row's track for a bit only from its units to
+  the nearer collector (cs0 73 fF, cs7 525 fF): 7.6 mV; (2) with it, high-threshold switches:
+  1.2 mV, but the units left saturation at ss_cold (`dac_range` 43 mV against 72); (3)
+  standard-threshold switches: 0.93 mV, `dac_range` 54 mV; (4) standard-threshold switches of
+  0.5 um a unit, kept: 1.2 mV at ff_hot and 2.5 mV at ss_cold, `dac_range` 74.3 mV at ss_cold,
+  `track_bw` 1.370 GHz at ss_hot, as before.
 
 ## Comparator (th_comp)
 
