@@ -2,7 +2,7 @@
 # Reads the held.txt of the last sign-off run; writes doc/plots/held_levels.png.
 set terminal pngcairo size 640,420 font "sans,10" noenhanced
 set output "doc/plots/held_levels.png"
-set title "Held differential output at the PAM4 symbol centres (extracted core, signoff run)"
+set title "Held differential output at the PAM4 symbol centres (extracted cells, signoff run)"
 set xlabel "line level, open-circuit differential (mV)"
 set ylabel "held output 3 ns into hold (mV)"
 set key top left

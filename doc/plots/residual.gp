@@ -3,7 +3,7 @@
 # run's command logs (sample, transistor residual, model residual, before calibration, all mV).
 set terminal pngcairo size 640,420 font "sans,10" noenhanced
 set output "doc/plots/residual.png"
-set title "Offset after calibration, 30 mismatch samples at tt (extracted core, signoff run)"
+set title "Offset after calibration, 30 mismatch samples at tt (extracted cells, signoff run)"
 set xlabel "mismatch sample"
 set ylabel "|held output offset| (mV)"
 set logscale y

@@ -1,8 +1,8 @@
 # Track transfer, line to hold node, at each corner's own temperature: make plots
-# Reads the ac bench's transfer.txt of the last sign-off run (extracted core); writes doc/plots/transfer.png.
+# Reads the ac bench's transfer.txt of the last sign-off run (extracted cells); writes doc/plots/transfer.png.
 set terminal pngcairo size 640,420 font "sans,10" noenhanced
 set output "doc/plots/transfer.png"
-set title "Track transfer, line to hold node, normalised at 10 MHz (extracted core, signoff run)"
+set title "Track transfer, line to hold node, normalised at 10 MHz (extracted cells, signoff run)"
 set xlabel "frequency"
 set format x "%.0s %cHz"
 set ylabel "transfer (dB)"

@@ -45,69 +45,82 @@ is `doc/datasheet.md`.
 
 ## Results
 
-The sampling core (th_core) is simulated from the extraction of its drawn layout (capacitance
-only); the other cells are schematic netlists with junction areas, with estimated wire loads on
-the routes between the cells. The run is `make test` (CI, `.ci/run`) on a clean clone of revision
-b10ee22, 2026-12-24: `signoff/th_core.toml` ends SIGNOFF PASS (DRC zero in both decks, LVS match,
-droop of the extracted core alone 10.48 uV/ns worst against 20, hold feedthrough 0.0097% worst
-against 0.1%), and
-`signoff/pam4_th.toml` ends SIGNOFF PASS. Corners are the four locked ones (tt 1.8 V 27 C; ss 1.62 V
--40 C; ss 1.62 V 125 C; ff 1.98 V 125 C) and, where a row asks, -40, 27 and 125 C of each; mismatch
-rows run 30 (offset_mc) or 16 fixed-seed samples at tt. "Worst" is the worst corner's or sample's
-figure. The run took 23 minutes on 8 cores and 149 CPU-minutes (the `user` of `time .ci/run`),
-against the 180 of the CI budget; a `make mismatch` run shared the machine at low priority. Each
-bench's share, from its run folders' times in that run (seconds of simulation, summed over its
-runs, inflated by the shared machine): offset_mc 3129, channel 1352, powerdown 890, startup 663,
-inbuf_dc 599, model 553, wake_cm 318, comp 249, dac_dc 212, droop 177, flow 141, ac 36, pd_cells
-10, stability 10, noise 6.
+Four cells are drawn and simulated from their layouts' extractions (capacitance only, parallel
+fingers merged): the input buffer (th_inbuf), the trim DAC (th_dac), the clock driver (th_clkdrv)
+and the sampling core (th_core). The comparator (th_comp) and the bias (th_bias) are schematic
+netlists with junction areas, and the routes between the cells are estimated loads
+(`spice/th_routes.spice`). The run is `make test` (CI, `.ci/run`) on a clean clone of revision
+8d8c46e, 2026-12-25: each drawn cell's own configuration ends SIGNOFF PASS (DRC zero, LVS match
+and its own row: `inbuf_gain` 0.971 to 1.072, `dac_carry` at most 0.358 LSB over 16 mismatch
+samples, `clkdrv_lag` 13.4 to 30.5 ps, th_core's droop 15.6 uV/ns worst and `hold_feedthrough`
+0.040% worst), and `signoff/pam4_th.toml` ends SIGNOFF PASS. Corners are the four locked ones (tt
+1.8 V 27 C; ss 1.62 V -40 C; ss 1.62 V 125 C; ff 1.98 V 125 C) and, where a row asks, -40, 27 and
+125 C of each; mismatch rows run 30 (offset_mc) or 16 fixed-seed samples at tt. "Worst" is the
+worst corner's or sample's figure. The run took 15.6 minutes on 8 cores and 92 CPU-minutes (the
+user and system time of `time .ci/run`), against the 180 of the CI budget; a `make mismatch` run
+shared the machine at low priority. Each bench's share in that run, in seconds of simulation
+summed over its runs (from each run folder's first file's creation to its last write; each run is
+one ngspice or Icarus process): offset_mc 1993, channel 947, startup 680, powerdown 525, model
+393, inbuf_dc 373, dac_dc 273, comp 195, wake_cm 166, flow 147, droop 83, ac 26, stability 10,
+pd_cells 6, noise 5; the cells' own configurations took 23 (th_inbuf), 90 (th_dac), 38 (th_clkdrv)
+and 61 (th_core) seconds of wall time for all their checks.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Track bandwidth, line to hold node | at least 1.2 GHz | 1.421 GHz | ss, 125 C | met, extracted core |
-| Residual offset after calibration (model with th_cal, 30 samples) | at most 4 mV | 0.469 mV | tt | met, model fed from extracted-core runs |
-| Droop of each hold node | at most 20 uV/ns | 10.24 uV/ns | ff, 125 C | met, extracted core |
-| Ratio of level mismatch | at least 0.97 | 0.9858 | ss_cold | met, extracted core, co-simulated logic |
-| Calibration time from reset | at most 1.5 us | 0.772 us | ss_cold | met, extracted core, co-simulated logic |
-| Power, comparator idle | at most 30 mW | 21.74 mW | tt | met, extracted core |
-| Model agreement, four held levels | at most 5 mV | 3.83 mV | tt | met, model against extracted core |
-| Held eye at tt | at least 100 mV | 124.2 mV | tt | met, extracted core, co-simulated logic |
-| Held eye, every corner | at least 80 mV | 108.6 mV | ff_hot | met, extracted core, co-simulated logic |
-| Bias start-up to 5% | at most 2 us | 0.473 us | ss_hot | met, schematic |
+| Track bandwidth, line to hold node | at least 1.2 GHz | 1.370 GHz | ss, 1.62 V, 125 C | met, extracted cells |
+| Residual offset after calibration (model with th_cal, 30 samples) | at most 4 mV | 0.514 mV | tt | met, model fed from extracted-cell runs |
+| Droop of each hold node | at most 20 uV/ns | 6.68 uV/ns | ff, 125 C | met, extracted cells |
+| Ratio of level mismatch | at least 0.97 | 0.9826 | ss_cold | met, extracted cells, co-simulated logic |
+| Calibration time from reset | at most 1.5 us | 0.772 us | ss_cold | met, extracted cells, co-simulated logic |
+| Power, comparator idle | at most 30 mW | 22.11 mW | tt | met, extracted cells |
+| Model agreement, four held levels | at most 5 mV | 2.92 mV | ss_cold | met, model against extracted cells |
+| Held eye at tt | at least 100 mV | 128.2 mV | tt | met, extracted cells, co-simulated logic |
+| Held eye, every corner | at least 80 mV | 112.3 mV | ff_hot | met, extracted cells, co-simulated logic |
+| Bias start-up to 5% | at most 2 us | 0.453 us | ss_hot | met, schematic bias, extracted DAC |
 | Bias loop phase margin | at least 60 deg | 74.9 deg | ff_hot, -40 C | met, schematic |
 | Logic bench failures (through the model) | 0 | 0 | Icarus | met |
 | Unknown outputs after reset | 0 | 0 | Icarus | met |
-| Logic route violations; setup and hold slack | 0; at least 0 ns | 0; 0.52 ns; 0.08 ns | OpenROAD, sky130hd, slow and fast | met (no 125 C Liberty: see the datasheet) |
-| Offset before calibration (stretch, 30 samples) | at most 80 mV | 21.6 mV | tt | met, model |
-| Hold SNR (stretch, a .noise estimate) | at least 58 dB | 59.86 dB | ff_hot, 125 C | met, extracted core |
-| Input S11 to 1 GHz (stretch) | at most -10 dB | -15.68 dB | ff_hot | met, extracted core |
-| CG pair saturation margin (own row) | at least 0 mV | 29.3 mV | ff, 1.62 V, 125 C | met, schematic |
-| Trim range (own row) | at least 72 mV | 78.53 mV | ss_hot | met, schematic |
+| Logic route violations; setup and hold slack | 0; at least 0 ns | 0; 0.53 ns; 0.06 ns | OpenROAD, sky130hd, slow and fast | met (no 125 C Liberty: see the datasheet) |
+| Offset before calibration (stretch, 30 samples) | at most 80 mV | 16.1 mV | tt | met, model |
+| Hold SNR (stretch, a .noise estimate) | at least 58 dB | 59.60 dB | ff_hot, 125 C | met, extracted cells |
+| Input S11 to 1 GHz (stretch) | at most -10 dB | -14.66 dB | ff_hot | met, extracted cells |
+| CG pair saturation margin (own row) | at least 0 mV | 46.0 mV | ff, 1.62 V, 125 C | met, extracted buffer and DAC |
+| Trim range (own row) | at least 72 mV | 74.3 mV | ss_cold | met, extracted DAC |
 | Comparator idle power (own row) | at most 10 uW | 2.86 uW | ff_hot | met, schematic |
-| Held memory, isi_mv (own row) | at most 4 mV | 2.41 mV | ss_cold | met, extracted core, co-simulated logic |
-| Hold feedthrough of the core alone (own row, th_core) | at most 0.1% | 0.0097% | ss_hot | met, extracted core |
-| Power-down current, analog cells and kit buffers, clk running (own row) | at most 36 uA | 18.9 uA | ff_hot | met, extracted core |
-| Power-down current, analog cells at DC (own row) | at most 36 uA | 17.4 uA | ff_hot | met, schematic |
-| Power-down current of the logic (own row, an estimate) | at most 14 uA | 11.9 uA | OpenROAD power report, ff 1.95 V 100 C | met |
-| pd's fall to cal_done (own row) | at most 3 us | 1.58 us | ss_hot | met, extracted core, co-simulated logic |
-| Offset error of a calibration right after wake (own row; 16 samples) | at most 2 mV | 0.029 mV; 0.32 mV | ff_hot; tt | met, extracted core |
-| bias_ok: current error at its rise, supply at its rise, rises per ramp, dip (own rows; 16 samples) | at most 0.1; at most 1.62 V; 1; 1 | 0.0008; 1.522 V (1.545 V); 1; 1 | every corner; tt | met, schematic |
+| Held memory, isi_mv (own row) | at most 4 mV | 2.53 mV | ss_cold | met, extracted cells, co-simulated logic |
+| Buffer gain, pins to tp - tn (own row, th_inbuf) | 0.85 to 1.15 | 0.971 | ss_hot | met, extracted buffer and core |
+| DAC mid-scale carry step, 16 samples (own row, th_dac) | at most 0.5 LSB | 0.358 LSB | tt | met, extracted DAC |
+| phib's rise after phi's fall (own row, th_clkdrv) | 0 to 40 ps | 30.5 ps | ss_cold | met, extracted driver and core |
+| Droop of the core alone (th_core) | at most 20 uV/ns | 15.6 uV/ns | ff_hot, 125 C | met, extracted core |
+| Hold feedthrough of the core alone (own row, th_core) | at most 0.1% | 0.040% | ss_cold | met, extracted core |
+| Power-down current, analog cells and kit buffers, clk running (own row) | at most 36 uA | 18.7 uA | ff_hot | met, extracted cells |
+| Power-down current, analog cells at DC (own row) | at most 36 uA | 17.2 uA | ff_hot | met, extracted cells |
+| Power-down current of the logic (own row, an estimate) | at most 14 uA | 11.5 uA | OpenROAD power report, ff 1.95 V 100 C | met |
+| pd's fall to cal_done (own row) | at most 3 us | 1.58 us | ss_hot | met, extracted cells, co-simulated logic |
+| Offset error of a calibration right after wake (own row; 16 samples) | at most 2 mV | 0.0016 mV; 0.47 mV | tt; tt | met, extracted cells |
+| bias_ok: current error at its rise, supply at its rise, rises per ramp, dip (own rows; 16 samples) | at most 0.1; at most 1.62 V; 1; 1 | 0.0006; 1.521 V (1.544 V); 1; 1 | every corner; tt | met, schematic bias |
 | Swap error of the comparator, 16 samples (own row) | at most 1 mV | 0.094 mV | tt | met, schematic |
-| Transistor residual after calibration, 30 samples (own row) | at most 4 mV | 0.417 mV | tt | met, extracted core, co-simulated logic |
-| Transistor against model after calibration, 30 samples (own row) | at most 1 mV | 0.207 mV | tt | met |
-| Calibration time, 30 samples (own row) | at most 1.5 us | 0.772 us | tt | met, extracted core, co-simulated logic |
-| V/R reference: one stable state, full start, bias_ok, 16 samples (own rows) | see `signoff/pam4_th.toml` | 1 state; 1.000 of final; bias_ok in every start; trip 0.61 to 0.73; supply margin 257 mV | tt | met, schematic |
+| Transistor residual after calibration, 30 samples (own row) | at most 4 mV | 0.489 mV | tt | met, extracted cells, co-simulated logic |
+| Transistor against model after calibration, 30 samples (own row) | at most 1 mV | 0.164 mV | tt | met |
+| Calibration time, 30 samples (own row) | at most 1.5 us | 0.772 us | tt | met, extracted cells, co-simulated logic |
+| V/R reference: one stable state, full start, bias_ok, 16 samples (own rows) | see `signoff/pam4_th.toml` | 1 state; 1.000 of final; bias_ok in every start; trip 0.61 to 0.73; supply margin 257 mV | tt | met, schematic bias |
 
-The planted faults, each rerun in that run and each caught: `switch_narrow` (switches a third of
-their width, in schematic and layout: `track_bw`), `phib_wrong_stage` (the dummies' clock taken
-from the wrong inverter: `model_agreement`, 10.2 to 14.0 mV), `swap_not_inverted` (logic:
-`logic_bench`), `pu_switch_on` (the R_pu switches' gates on vss, so R_pu and R_L conduct in
-power-down: `pd_cells`, 1992 to 3193 uA), and on the drawn core `cross_gate_swapped` (LVS) and
-`cancel_own_input` (the cancellation strips on each hold node's own input: `hold_feedthrough`,
-1.22 to 1.33%).
-`make mismatch` on 1b2e628, the same circuits (30 fixed-seed samples of offset_mc, startup, comp and
-wake_cm at every corner, extracted core, 51 minutes on 7 workers), met every mismatch row in all 120
-samples: transistor residual at most 0.736 mV, comparator swap error at most 0.125 mV, bias_ok high
-by 1.550 V, wake common-mode error at most 0.74 mV (`doc/review.md`). Open items, with their reasons, are listed in `signoff/pending`, which CI prints.
+The planted faults, each rerun in that run and each caught: in pam4_th, `switch_narrow`
+(switches a third of their width, in schematic and layout: `track_bw` 1.024 GHz), `pu_switch_on`
+(the R_pu switches' gates on vss in schematic and layout, so R_pu and R_L conduct in power-down:
+`pd_cells`, 2007 to 3223 uA) and `swap_not_inverted` (logic: `logic_bench`); in the cells' own
+configurations `dac_unit_wrong_bit` (a unit of bit 6 drawn on bit 5's track: LVS), `phib_wrong_stage`
+(the phib inverter's gates on the wrong stage in the schematic: LVS against the drawn driver),
+`cross_gate_swapped` (LVS) and `cancel_own_input` (the cancellation strips on each hold node's own
+input: `hold_feedthrough`, 1.18 to 1.28%).
+`make mismatch` on 8d8c46e, the same circuits (30 fixed-seed samples of offset_mc, startup, comp and
+wake_cm at every corner, the four drawn cells extracted, 55 minutes on 4 workers, 175 CPU-minutes),
+met every mismatch row in all 120 samples: transistor residual at most 0.565 mV, model residual
+at most 0.514 mV and their difference at most 0.242 mV, comparator swap error at most 0.125 mV,
+bias_ok high by 1.550 V, wake common-mode error at most 0.59 mV. The DAC's mid-scale carry step,
+fitted from each sample's trial outputs, is off its nominal by -0.23 to -0.36 LSB on average and
+0.15 to 0.19 LSB sigma, worst -0.70 LSB, 16 of 120 samples beyond the plan's 0.5 LSB
+(`dac_dnl_mismatch` in `signoff/pending`; `doc/review.md`). Open items, with their reasons, are listed in `signoff/pending`, which CI prints.
 
 ## Build and test
 

@@ -3,8 +3,8 @@
 pam4_th is a differential track-and-hold on SKY130 (sky130A, 1.8 V devices) for the eye-monitor ADC
 of an automotive multi-gigabit Ethernet PHY. It tracks the 100 ohm line while `clk` is high and
 holds it while `clk` is low; the sample is taken as the switches open, one clock-driver delay
-after `clk` falls (0.21 ns at tt and 0.17 to 0.30 ns over the four corners, mid-supply points,
-design runs of the `clkdrv` bench of `runs/runs.toml` with the schematic core as its load). The ADC samples `outp` and `outn` during the hold phase:
+after `clk` falls (0.21 ns at tt and 0.18 to 0.30 ns over the four corners, mid-supply points,
+design runs of the `clkdrv` bench of `runs/runs.toml` on 8d8c46e, schematic driver and core). The ADC samples `outp` and `outn` during the hold phase:
 PMOS source followers near 1.1 V common mode, each for a 500 fF load. At 100 MS/s and 1 GBd the
 switch opens ten symbols later each period, so a pattern whose length is prime to ten is visited
 symbol by symbol in equivalent time.
@@ -14,10 +14,11 @@ differential offset with the line idle, then raises `cal_done`. The trim code st
 the next calibration or reset, power-down included.
 
 Every figure on this page names the run that made it. "Sign-off run" is `signoff run
-signoff/pam4_th.toml` inside `make test` (CI) on a clean clone of revision b10ee22 (2026-12-24), except the plots and
-the paragraphs that name revision 481f5ef: the sampling core
-(th_core) is its layout's extraction (capacitance), the other cells are schematic netlists with
-junction areas and estimated wire loads, and the calibration logic is co-simulated in Icarus.
+signoff/pam4_th.toml` inside `make test` (CI) on a clean clone of revision 8d8c46e (2026-12-25),
+except the plots and the paragraphs that name another revision: the four drawn cells (th_inbuf,
+th_dac, th_clkdrv, th_core) are their layouts' extractions (capacitance, parallel fingers merged),
+th_comp and th_bias are schematic netlists with junction areas, the routes between the cells are
+estimated loads (`spice/th_routes.spice`), and the calibration logic is co-simulated in Icarus.
 
 ## Pins
 
@@ -106,19 +107,19 @@ In power-down:
 
 | Corner | Supply current, analog cells and kit buffers | Logic (estimate) | pd's fall to cal_done | Pins | Outputs |
 |---|---|---|---|---|---|
-| tt 1.8 V 27 C | 4.68 uA | | 1.29 us | 1.366 V | 0.4 mV |
-| ss 1.62 V -40 C | 3.92 uA | | 1.47 us | 1.230 V | 114 mV |
-| ss 1.62 V 125 C | 3.94 uA | | 1.58 us | 1.231 V | 0.1 mV |
-| ff 1.98 V 125 C | 18.9 uA | 11.9 uA | 1.23 us | 1.513 V | 0 mV |
+| tt 1.8 V 27 C | 4.53 uA | | 1.29 us | 1.368 V | 0.07 mV |
+| ss 1.62 V -40 C | 3.79 uA | | 1.48 us | 1.231 V | 53 mV |
+| ss 1.62 V 125 C | 3.84 uA | | 1.58 us | 1.233 V | 0.07 mV |
+| ff 1.98 V 125 C | 18.7 uA | 11.5 uA | 1.23 us | 1.522 V | 0 mV |
 
 The analog figures are from the `powerdown` bench (a transient of the whole pam4_th with `pd`
 high and `clk` at 100 MHz, then `pd`'s fall with the line idle through 100 nF), in the sign-off
-run; th_core is extracted, the other cells are schematics. The logic draws nothing in that
+run; the four drawn cells are extracted, th_comp and th_bias are schematics. The logic draws nothing in that
 transient: its current is an estimate from OpenROAD's power report on the routed block with `pd`
 high, at the flow's fast Liberty (ff 1.95 V 100 C, scaled to 1.98 V), with the charge of `clk`'s
 own net added; sky130hd has no 125 C view, so leakage at 125 C is above it. Own rows hold the
 analog current at 36 uA and the logic's at 14 uA, within the 50 uA budget of the whole IP. At ff,
-125 C the clock driver's off devices take 10.8 uA of the analog total and the buffer 4.6 uA
+125 C the clock driver's off devices take 10.8 uA of the analog total and the buffer 4.4 uA
 (`pd_cells`, each cell on its own supply).
 
 A calibration right after wake meets the pins still at their power-down level, since the coupling
@@ -138,56 +139,56 @@ project's own, or a stretch row that gates nothing.
 
 | Row | Limit | Least | Typical | Greatest | Worst at | Simulated | Kind |
 |---|---|---|---|---|---|---|---|
-| track bw | ≥ 1.2 GHz | 1.421 | 1.971 | 2.554 | ss_cold temp=125 | extracted core | locked |
-| offset residual | ≤ 4 mV | 0.01583 | 0.1949 | 0.4692 | tt sample 6 | model with th_cal, from extracted-core runs | locked |
-| droop | ≤ 20 uV/ns | 0.88 | 7.72 | 10.24 | ff_hot temp=125 | extracted core | locked |
-| rlm | ≥ 0.97 | 0.9858 | 0.9963 | 0.9991 | ss_cold | extracted core, logic co-simulated | locked |
-| cal time | ≤ 1.5 us | 0.7721 | 0.7722 | 0.7722 | ss_cold | extracted core, logic co-simulated | locked |
-| power | ≤ 30 mW | 21.74 | 21.74 | 21.74 | tt | extracted core, logic co-simulated | locked |
-| model agreement | ≤ 5 mV | 3.003 | 3.828 | 3.828 | tt | model against extracted core | locked |
-| offset before cal | ≤ 80 mV | 0.05931 | 5.025 | 21.56 | tt sample 3 | model with th_cal, from extracted-core runs | stretch |
-| hold snr | ≥ 58 dB | 59.86 | 59.87 | 59.98 | ff_hot temp=125 | extracted core | stretch |
-| s11 | ≤ -10 dB | -19.64 | -19.64 | -15.68 | ff_hot | extracted core | stretch |
-| function tt | ≥ 100 mV | 124.1 | 124.1 | 124.1 | tt | extracted core, logic co-simulated | locked |
-| function | ≥ 80 mV | 108.6 | 124.1 | 128.6 | ff_hot | extracted core, logic co-simulated | locked |
+| track bw | ≥ 1.2 GHz | 1.37 | 1.831 | 2.333 | ss_cold temp=125 | extracted cells | locked |
+| offset residual | ≤ 4 mV | 0.002083 | 0.2411 | 0.5142 | tt sample 5 | model with th_cal, from extracted-cell runs | locked |
+| droop | ≤ 20 uV/ns | 2.96 | 2.96 | 6.68 | ff_hot temp=125 | extracted cells | locked |
+| rlm | ≥ 0.97 | 0.9826 | 0.9965 | 0.9967 | ss_cold | extracted cells, logic co-simulated | locked |
+| cal time | ≤ 1.5 us | 0.7721 | 0.7722 | 0.7722 | ss_cold | extracted cells, logic co-simulated | locked |
+| power | ≤ 30 mW | 22.11 | 22.11 | 22.11 | tt | extracted cells, logic co-simulated | locked |
+| model agreement | ≤ 5 mV | 2.077 | 2.917 | 2.918 | ss_cold | model against extracted cells | locked |
+| offset before cal | ≤ 80 mV | 0.4222 | 4.741 | 16.12 | tt sample 6 | model with th_cal, from extracted-cell runs | stretch |
+| hold snr | ≥ 58 dB | 59.6 | 59.73 | 59.96 | ff_hot temp=125 | extracted cells | stretch |
+| s11 | ≤ -10 dB | -17.42 | -17.14 | -14.66 | ff_hot | extracted cells | stretch |
+| function tt | ≥ 100 mV | 128.2 | 128.2 | 128.2 | tt | extracted cells, logic co-simulated | locked |
+| function | ≥ 80 mV | 112.3 | 128.2 | 133.7 | ff_hot | extracted cells, logic co-simulated | locked |
 | stability | ≥ 60 deg | 74.94 | 79.33 | 82.79 | ff_hot temp=-40 | schematic | locked |
-| startup | ≤ 2 us | 0.1806 | 0.252 | 0.4733 | ss_hot | schematic | locked |
+| startup | ≤ 2 us | 0.1686 | 0.2254 | 0.4533 | ss_hot | schematic bias, extracted DAC | locked |
 | logic bench | ≤ 0 | 0 | 0 | 0 | tt | Icarus | locked |
 | logic reset | ≤ 0 | 0 | 0 | 0 | tt | Icarus | locked |
 | logic route | ≤ 0 | 0 | 0 | 0 | tt | OpenROAD, sky130hd | locked |
-| logic setup | ≥ 0 ns | 0.5243 | 0.5243 | 0.5243 | tt | OpenROAD, sky130hd | locked |
-| logic hold | ≥ 0 ns | 0.0803 | 0.0803 | 0.0803 | tt | OpenROAD, sky130hd | locked |
-| cg saturation | ≥ 0 mV | 29.34 | 529.4 | 823.2 | ff_hot vdd=1.62 | schematic | own |
-| dac range | ≥ 72 mV | 78.53 | 80.05 | 80.05 | ss_hot | schematic | own |
+| logic setup | ≥ 0 ns | 0.5289 | 0.5289 | 0.5289 | tt | OpenROAD, sky130hd | locked |
+| logic hold | ≥ 0 ns | 0.0632 | 0.0632 | 0.0632 | tt | OpenROAD, sky130hd | locked |
+| cg saturation | ≥ 0 mV | 45.96 | 537.9 | 838.9 | ff_hot vdd=1.62 | extracted buffer and DAC | own |
+| dac range | ≥ 72 mV | 74.3 | 79.34 | 81.3 | ss_cold | extracted DAC, schematic bias | own |
 | comp idle | ≤ 10 uW | 0.01294 | 0.019 | 2.861 | ff_hot | schematic | own |
-| held memory | ≤ 4 mV | 0.996 | 0.996 | 2.405 | ss_cold | extracted core, logic co-simulated | own |
-| pd current | ≤ 36 uA | 3.922 | 4.682 | 18.9 | ff_hot | extracted core, logic co-simulated | own |
-| pd cells | ≤ 36 uA | 2.985 | 3.616 | 17.41 | ff_hot | extracted core | own |
-| logic pd current | ≤ 14 uA | 11.91 | 11.91 | 11.91 | tt | OpenROAD, sky130hd | own |
-| wake time | ≤ 3 us | 1.232 | 1.292 | 1.582 | ss_hot | extracted core, logic co-simulated | own |
-| wake cm | ≤ 2 mV | 0.0005492 | 0.001639 | 0.02943 | ff_hot | extracted core | own |
-| bias ok current | ≤ 0.1 | 6.841e-05 | 6.841e-05 | 0.0008088 | ss_hot | schematic | own |
-| bias ok by 1v62 | ≤ 1.62 V | 1.499 | 1.518 | 1.522 | ss_cold | schematic | own |
-| bias ok once | ≥ 1 and ≤ 1 | 1 | 1 | 1 | tt | schematic | own |
-| bias ok dip | ≥ 1 | 1 | 1 | 1 | tt | schematic | own |
+| held memory | ≤ 4 mV | 0.6868 | 0.6868 | 2.532 | ss_cold | extracted cells, logic co-simulated | own |
+| pd current | ≤ 36 uA | 3.79 | 4.526 | 18.71 | ff_hot | extracted cells, logic co-simulated | own |
+| pd cells | ≤ 36 uA | 2.887 | 3.463 | 17.23 | ff_hot | extracted cells | own |
+| logic pd current | ≤ 14 uA | 11.5 | 11.5 | 11.5 | tt | OpenROAD, sky130hd | own |
+| wake time | ≤ 3 us | 1.232 | 1.292 | 1.582 | ss_hot | extracted cells, logic co-simulated | own |
+| wake cm | ≤ 2 mV | 0.000127 | 0.001647 | 0.001647 | tt | extracted cells | own |
+| bias ok current | ≤ 0.1 | 6.409e-05 | 6.591e-05 | 0.0006462 | ss_hot | schematic bias, extracted DAC | own |
+| bias ok by 1v62 | ≤ 1.62 V | 1.5 | 1.518 | 1.521 | ss_cold | schematic bias, extracted DAC | own |
+| bias ok once | ≥ 1 and ≤ 1 | 1 | 1 | 1 | tt | schematic bias, extracted DAC | own |
+| bias ok dip | ≥ 1 | 1 | 1 | 1 | tt | schematic bias, extracted DAC | own |
 | comp swap | ≤ 1 mV | 0 | 0.03125 | 0.09375 | tt sample 5 | schematic | own |
-| calibration residual | ≤ 4 mV | 0.01987 | 0.22 | 0.4167 | tt sample 25 | extracted core, logic co-simulated | own |
-| model residual agreement | ≤ 1 mV | 0.00404 | 0.07855 | 0.2065 | tt sample 12 | extracted core against the model | own |
-| calibration mismatch time | ≤ 1.5 us | 0.7722 | 0.7722 | 0.7722 | tt sample 21 | extracted core, logic co-simulated | own |
-| bias states | ≥ 1 and ≤ 1 | 1 | 1 | 1 | tt sample 1 | schematic | own |
-| bias start | ≥ 0.95 | 1 | 1 | 1 | tt sample 1 | schematic | own |
-| bias ok start | ≤ 0 | 0 | 0 | 0 | tt sample 1 | schematic | own |
-| bias ok trip | ≥ 0.4 and ≤ 0.9 | 0.6056 | 0.6935 | 0.7321 | tt sample 8 | schematic | own |
-| bias ok supply | ≥ 20 mV | 257.1 | 287.2 | 302.1 | tt sample 7 | schematic | own |
-| wake cm mismatch | ≤ 2 mV | 0.002286 | 0.1227 | 0.3228 | tt sample 12 | extracted core | own |
-| bias ok current mismatch | ≤ 0.1 | 6.413e-05 | 7.073e-05 | 9.658e-05 | tt sample 10 | schematic | own |
-| bias ok by 1v62 mismatch | ≤ 1.62 V | 1.501 | 1.518 | 1.545 | tt sample 7 | schematic | own |
-| bias ok once mismatch | ≥ 1 and ≤ 1 | 1 | 1 | 1 | tt sample 1 | schematic | own |
-| bias ok dip mismatch | ≥ 1 | 1 | 1 | 1 | tt sample 1 | schematic | own |
+| calibration residual | ≤ 4 mV | 0.007542 | 0.1543 | 0.4891 | tt sample 20 | extracted cells, logic co-simulated | own |
+| model residual agreement | ≤ 1 mV | 0.02272 | 0.1024 | 0.1636 | tt sample 13 | extracted cells against the model | own |
+| calibration mismatch time | ≤ 1.5 us | 0.7722 | 0.7722 | 0.7722 | tt sample 9 | extracted cells, logic co-simulated | own |
+| bias states | ≥ 1 and ≤ 1 | 1 | 1 | 1 | tt sample 1 | schematic bias, extracted DAC | own |
+| bias start | ≥ 0.95 | 1 | 1 | 1 | tt sample 1 | schematic bias, extracted DAC | own |
+| bias ok start | ≤ 0 | 0 | 0 | 0 | tt sample 1 | schematic bias, extracted DAC | own |
+| bias ok trip | ≥ 0.4 and ≤ 0.9 | 0.6056 | 0.6935 | 0.7321 | tt sample 8 | schematic bias, extracted DAC | own |
+| bias ok supply | ≥ 20 mV | 257.1 | 287.2 | 302.2 | tt sample 7 | schematic bias, extracted DAC | own |
+| wake cm mismatch | ≤ 2 mV | 0.0147 | 0.1288 | 0.4736 | tt sample 11 | extracted cells | own |
+| bias ok current mismatch | ≤ 0.1 | 5.991e-05 | 7.721e-05 | 9.198e-05 | tt sample 1 | schematic bias, extracted DAC | own |
+| bias ok by 1v62 mismatch | ≤ 1.62 V | 1.502 | 1.517 | 1.544 | tt sample 7 | schematic bias, extracted DAC | own |
+| bias ok once mismatch | ≥ 1 and ≤ 1 | 1 | 1 | 1 | tt sample 1 | schematic bias, extracted DAC | own |
+| bias ok dip mismatch | ≥ 1 | 1 | 1 | 1 | tt sample 1 | schematic bias, extracted DAC | own |
 
-Rows of this run beyond the table: power at the other corners 13.1 mW (ss_cold), 16.6 mW (ss_hot)
-and 35.3 mW (ff_hot), where the specification sets no limit; held levels at tt -187.17, -62.07,
-63.52 and 188.82 mV; `held_memory` 1.00 (tt), 2.41 (ss_cold), 1.98 (ss_hot) and 1.03 mV (ff_hot).
+Rows of this run beyond the table: power at the other corners 13.3 mW (ss_cold), 16.9 mW (ss_hot)
+and 36.0 mW (ff_hot), where the specification sets no limit; held levels at tt -193.36, -64.45,
+64.98 and 194.02 mV; `held_memory` 0.69 (tt), 2.53 (ss_cold), 1.83 (ss_hot) and 1.20 mV (ff_hot).
 
 ## Calibration
 
@@ -199,14 +200,15 @@ bin whose centre is known. The final code is c1 + c2 + 2 in half steps, held at 
 the range. The comparator is strobed at the end of each hold, where the ADC reads, behind PMOS swap
 switches and kickback capacitors that present the same devices in both swap states.
 
-One code step is 0.625 mV at the buffer output at tt (`dac_dc`, sign-off run: 0.6256 mV at tt, 0.617 to 0.629 mV over the corners, DNL at most 0.065 LSB without mismatch), and
-the trim range is at least 78.7 mV at every corner (own row `dac_range`, at least 72 mV).
+One code step is about 0.62 mV at the buffer output at tt (`dac_dc` on the extracted DAC, sign-off
+run: 0.622 mV at tt, 0.583 to 0.638 mV over the corners, DNL at most 0.02 LSB without mismatch),
+and the trim range is at least 74.3 mV at every corner (own row `dac_range`, at least 72 mV).
 The reference of the DAC is a bandgap voltage across a poly resistor of the buffer's load type, so
 the step follows the load resistors over process and temperature.
 
 ![Offset after calibration over the mismatch samples](plots/residual.png)
 
-`offset_mc`, sign-off run of 481f5ef, 30 fixed-seed mismatch samples at tt: the held offset before
+`offset_mc`, sign-off run, 30 fixed-seed mismatch samples at tt on the extracted cells: the held offset before
 calibration (from the model), after calibration on transistors, and after calibration in the
 real-number model with th_cal, fed with that sample's in-situ switching thresholds and DAC
 weights. `make mismatch` ran the same bench with 30 samples at every corner (`doc/review.md`).
@@ -216,17 +218,24 @@ weights. `make mismatch` ran the same bench with 30 samples at every corner (`do
 ![Held output against the line level](plots/held_levels.png)
 
 The held differential output at each of the channel bench's 34 sampling instants, against the
-line's open-circuit level, at four corners (extracted core, sign-off run of 481f5ef; three corners shifted
-sideways by 12 or 24 mV for legibility). The spread within a level is the memory of earlier symbols (own row
-`held_memory`, at most 4 mV), 2.34 mV worst at ss, 125 C.
+line's open-circuit level, at four corners (extracted cells, sign-off run; three corners shifted sideways by 12 or 24 mV
+for legibility). The spread within a level is the memory of earlier symbols (own row
+`held_memory`, at most 4 mV), 2.53 mV worst at ss, 1.62 V, -40 C.
 
 ![Track transfer](plots/transfer.png)
 
 The differential transfer from the line to the hold nodes in track, normalised at 10 MHz, at each
-corner's own temperature (`ac`, extracted core, sign-off run of 481f5ef). The dotted line marks the 1.2 GHz
+corner's own temperature (`ac`, extracted cells, sign-off run). The dotted line marks the 1.2 GHz
 limit.
 
-## Drawn core
+## Drawn cells
+
+Four cells are drawn, each by one Magic Tcl script (`layout/CELL.tcl`), each with its own
+configuration (`signoff/CELL.toml`: DRC, LVS against its schematic and one row of its own), and
+every bench of pam4_th runs on their extractions with capacitance, parallel fingers merged
+(`make merged`). th_comp and th_bias are not drawn yet.
+
+### Sampling core
 
 ![th_core layout](plots/th_core_layout.png)
 
@@ -243,10 +252,53 @@ both sides of the held differential in equal parts. The row is wiring, not devic
 the schematic. On the extraction each hold node couples 9.2 to 9.6 fF to either input.
 
 `signoff run signoff/th_core.toml` in the same CI run: DRC zero in both decks, LVS match, droop of
-the extracted core alone 10.48 uV/ns worst (at most 20), and own row `hold_feedthrough` (a 400 mV
-differential step of tp - tn about 0.25 ns after the opening, the held differential read 3 ns
-after it) 0.0073% at tt, 0.0054 to 0.0097% at the other corners, against 0.1% (b10ee22). Eight mismatch
-samples at each of tt and ss_cold (design run) gave at most 0.0148%.
+the extracted core alone 15.6 uV/ns worst (ff, 125 C; at most 20), and own row `hold_feedthrough`
+(a 400 mV differential step of tp - tn about 0.25 ns after the opening, the held differential read
+3 ns after it) 0.034% at tt, 0.035 to 0.040% at the other corners, against 0.1%. The via arrays
+and wider hold-path tracks drawn against the wiring's resistance moved the cancellation from
+0.0073% at tt (b10ee22). Eight mismatch samples at each of tt and ss_cold on this drawing gave
+0.033 to 0.039% (design run of 8d8c46e, `signoff sim signoff/th_core.toml feedthrough --samples 8`).
+
+### Input buffer
+
+![th_inbuf layout](plots/th_inbuf_layout.png)
+
+`layout/th_inbuf.tcl` draws the common-gate pair in four n-wells (A B R B A, the replica in the
+middle), each tied to its own source, with two dummy fingers a well; R_t as 20 poly strips a pin
+interleaved A B B A with the replica's two strips in the centre and a dummy at each end; R_L and
+R_pu as matched strips with dummies; the feed sources in one row, interleaved, beside the
+power-down header of two 50-finger halves and its replica; the R_pu switches beside R_pu; guard
+rings round every row. The pin tracks run 2 um apart, since the two pins' coupling to each other
+and to their own outputs cost most of the bandwidth the drawing took. Own row `inbuf_gain`, the
+gain from the pins to tp - tn at 10 MHz through a 100 ohm line with 200 fF pads, loaded by the
+DAC and the extracted core (`signoff run signoff/th_inbuf.toml`, CI run of 8d8c46e): 1.072 (tt),
+1.055 (ss_cold), 0.971 (ss_hot) and 1.045 (ff_hot), within 0.85 to 1.15.
+
+### Trim DAC
+
+![th_dac layout](plots/th_dac_layout.png)
+
+`layout/th_dac.tcl` draws 255 units of W 4, L 3.2 um and the 32 units of the local bias diode in
+one array of 27 x 11 slots, point-symmetric about the half-step unit in the centre: each pair of
+opposite slots holds units of one bit, dealt out so that every bit's centroid is the centre, with a
+ring of dummy units. Each row's track for a bit runs only from its units to the nearer of the bit's
+two collectors. The switches (standard threshold, 0.5 um a unit) sit in mirror image above the
+array, the outp side on the left and the outn side on the right. Own row `dac_carry`, the
+mid-scale carry step's error from the mean step (codes 127 to 128), in each of 16 mismatch samples at tt
+(`signoff run signoff/th_dac.toml`, CI run of 8d8c46e): at most 0.358 LSB, against 0.5.
+
+### Clock driver
+
+![th_clkdrv layout](plots/th_clkdrv_layout.png)
+
+`layout/th_clkdrv.tcl` draws the inverter chain in one row pair, the power-down gating beside the
+input stage, and phi and phib on mirrored metal 3 spines of one width and length. The last two
+stages have gate contacts at both ends of every finger and phib's stage 3 um fingers, since the
+gate poly and contacts delayed phib's rise by 15 ps at ss_cold once the wiring's resistance was
+extracted. Own row `clkdrv_lag`, phib's rise after phi's fall at the core's pins, 50 % crossings,
+the extracted driver loaded by the extracted core (`signoff run signoff/th_clkdrv.toml`, CI run of
+8d8c46e): 19.2 (tt), 30.5 (ss_cold), 25.4 (ss_hot) and 13.4 ps (ff_hot), above 0 and at most 40;
+with the resistance of both cells extracted too (design run): 23.9, 37.6, 30.1 and 16.1 ps.
 
 ## Real-number model
 
@@ -277,12 +329,12 @@ covered by a Liberty view; it lies 25 C beyond the hot one.
 a common-gate input buffer and source-follower output buffer, as pam4_th does. Its post-layout
 figures (Sect. 6, Table 5, typical process, 27 to 85 C; Table 6) against pam4_th's sign-off run:
 
-| | 45 nm switched capacitor (post-layout) | pam4_th (extracted core, corners) |
+| | 45 nm switched capacitor (post-layout) | pam4_th (extracted cells, corners) |
 |---|---|---|
-| Bandwidth | small-signal 1.25 GHz; acquisition 2.2 to 4.05 GHz | track bandwidth (small signal, line to hold node) 1.42 to 2.56 GHz over the corners and -40 to 125 C |
-| Droop | 402 to 426 uV/ns | 1.6 to 8.5 uV/ns at 125 C; the core alone 10.5 uV/ns worst |
-| Power | 41 to 43 mW, 1.7 V and 3.1 V supplies | 22.2 mW at tt (comparator idle), 36.1 mW at ff 1.98 V 125 C, one 1.8 V supply |
-| Offset calibration | none reported; pedestal error 27 to 38 mV | two swapped searches at every start-up and request, 0.772 us; 0.47 mV worst left over 30 mismatch samples at tt (model, sign-off run of b10ee22), 0.74 mV over 120 at all corners on transistors (`make mismatch` on 1b2e628) |
+| Bandwidth | small-signal 1.25 GHz; acquisition 2.2 to 4.05 GHz | track bandwidth (small signal, line to hold node) 1.37 to 2.33 GHz over the corners and -40 to 125 C |
+| Droop | 402 to 426 uV/ns | 3.0 to 6.7 uV/ns at 125 C; the core alone 15.6 uV/ns worst |
+| Power | 41 to 43 mW, 1.7 V and 3.1 V supplies | 22.1 mW at tt (comparator idle), 36.0 mW at ff 1.98 V 125 C, one 1.8 V supply |
+| Offset calibration | none reported; pedestal error 27 to 38 mV | two swapped searches at every start-up and request, 0.772 us; 0.51 mV worst left over 30 mismatch samples at tt (model, sign-off run), 0.56 mV worst over 120 at all corners on transistors (`make mismatch` on 8d8c46e) |
 
 Two differences in kind: pam4_th holds on MIM capacitors with half-size dummy switches where the
 45 nm design holds on parasitic capacitance (hence its droop), and pam4_th trims its own offset at
