@@ -44,38 +44,11 @@ file mkdir $out_dir
 file delete {*}[glob -nocomplain $out_dir/th_clkdrv*.mag]
 
 # DRAWING PROCEDURES
-proc grid {v} {return [expr {round($v * 200.0) / 200.0}]}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [grid [expr {min($x1,$x2)}]]um [grid [expr {min($y1,$y2)}]]um \
-        [grid [expr {max($x1,$x2)}]]um [grid [expr {max($y1,$y2)}]]um
-    paint $layer
-}
-
-proc at {layer x y hw hh} {rect $layer [expr {$x-$hw}] [expr {$y-$hh}] [expr {$x+$hw}] [expr {$y+$hh}]}
+source [file join [file dirname [info script]] draw.tcl]
 
 # Single vias with metal 0.085 past the cut on every side.
 proc via1 {x y} {at via1 $x $y 0.13 0.13; at m1 $x $y 0.16 0.16; at m2 $x $y 0.16 0.16}
 proc via2 {x y} {at via2 $x $y 0.14 0.14; at m2 $x $y 0.185 0.185; at m3 $x $y 0.185 0.185}
-
-# Tap ring on its contact centreline: diffusion, contacts, li and m1 all round.
-proc ring {diff cont x1 y1 x2 y2} {
-    foreach {a b c d} [list $x1 $y1 $x2 $y1  $x1 $y2 $x2 $y2  $x1 $y1 $x1 $y2  $x2 $y1 $x2 $y2] {
-        rect $diff [expr {$a-0.145}] [expr {$b-0.145}] [expr {$c+0.145}] [expr {$d+0.145}]
-        rect li [expr {$a-0.085}] [expr {$b-0.085}] [expr {$c+0.085}] [expr {$d+0.085}]
-    }
-    foreach {a b c d} [list $x1 $y1 $x2 $y1  $x1 $y2 $x2 $y2] {
-        rect $cont [expr {$a+0.3}] [expr {$b-0.085}] [expr {$c-0.3}] [expr {$d+0.085}]
-        rect mcon [expr {$a+0.3}] [expr {$b-0.085}] [expr {$c-0.3}] [expr {$d+0.085}]
-    }
-    foreach {a b c d} [list $x1 $y1 $x1 $y2  $x2 $y1 $x2 $y2] {
-        rect $cont [expr {$a-0.085}] [expr {$b+0.3}] [expr {$c+0.085}] [expr {$d-0.3}]
-        rect mcon [expr {$a-0.085}] [expr {$b+0.3}] [expr {$c+0.085}] [expr {$d-0.3}]
-    }
-    foreach {a b c d} [list $x1 $y1 $x2 $y1  $x1 $y2 $x2 $y2  $x1 $y1 $x1 $y2  $x2 $y1 $x2 $y2] {
-        rect m1 [expr {$a-0.115}] [expr {$b-0.115}] [expr {$c+0.115}] [expr {$d+0.115}]
-    }
-}
 
 proc place {cell x y} {
     box position [grid $x]um [grid $y]um

@@ -14,15 +14,7 @@ file mkdir $out_dir
 file delete {*}[glob -nocomplain $out_dir/*.mag]
 
 # DRAWING PROCEDURES
-proc grid {v} {return [expr {round($v * 200.0) / 200.0}]}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [grid [expr {min($x1,$x2)}]]um [grid [expr {min($y1,$y2)}]]um \
-        [grid [expr {max($x1,$x2)}]]um [grid [expr {max($y1,$y2)}]]um
-    paint $layer
-}
-
-proc at {layer x y hw hh} {rect $layer [expr {$x-$hw}] [expr {$y-$hh}] [expr {$x+$hw}] [expr {$y+$hh}]}
+source [file join [file dirname [info script]] draw.tcl]
 
 proc via1 {x y {along v}} {
     at via1 $x $y 0.13 0.13
@@ -37,25 +29,6 @@ proc stack23 {x y} {via2 $x $y; via3 $x $y; at m3 $x $y 0.3 0.25}
 # Magic fills the box with as many cuts as fit.
 proc via2box {x y hw hh} {at via2 $x $y $hw $hh; at m2 $x $y [expr {$hw+0.09}] [expr {$hh+0.09}]; at m3 $x $y [expr {$hw+0.09}] [expr {$hh+0.09}]}
 proc via3box {x y hw hh} {at via3 $x $y $hw $hh; at m3 $x $y [expr {$hw+0.09}] [expr {$hh+0.09}]; at m4 $x $y [expr {$hw+0.09}] [expr {$hh+0.09}]}
-
-# Tap ring on its contact centreline: diffusion, contacts, li and m1 all round.
-proc ring {diff cont x1 y1 x2 y2} {
-    foreach {a b c d} [list $x1 $y1 $x2 $y1  $x1 $y2 $x2 $y2  $x1 $y1 $x1 $y2  $x2 $y1 $x2 $y2] {
-        rect $diff [expr {$a-0.145}] [expr {$b-0.145}] [expr {$c+0.145}] [expr {$d+0.145}]
-        rect li [expr {$a-0.085}] [expr {$b-0.085}] [expr {$c+0.085}] [expr {$d+0.085}]
-    }
-    foreach {a b c d} [list $x1 $y1 $x2 $y1  $x1 $y2 $x2 $y2] {
-        rect $cont [expr {$a+0.3}] [expr {$b-0.085}] [expr {$c-0.3}] [expr {$d+0.085}]
-        rect mcon [expr {$a+0.3}] [expr {$b-0.085}] [expr {$c-0.3}] [expr {$d+0.085}]
-    }
-    foreach {a b c d} [list $x1 $y1 $x1 $y2  $x2 $y1 $x2 $y2] {
-        rect $cont [expr {$a-0.085}] [expr {$b+0.3}] [expr {$c+0.085}] [expr {$d-0.3}]
-        rect mcon [expr {$a-0.085}] [expr {$b+0.3}] [expr {$c+0.085}] [expr {$d-0.3}]
-    }
-    foreach {a b c d} [list $x1 $y1 $x2 $y1  $x1 $y2 $x2 $y2  $x1 $y1 $x1 $y2  $x2 $y1 $x2 $y2] {
-        rect m1 [expr {$a-0.115}] [expr {$b-0.115}] [expr {$c+0.115}] [expr {$d+0.115}]
-    }
-}
 
 # A path of width w from (x1, y1) to (x2, y2), its ends carried past the points by ext.
 proc strap {layer w x1 y1 x2 y2 {ext ""}} {

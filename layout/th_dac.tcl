@@ -12,15 +12,7 @@ file mkdir $out_dir
 file delete {*}[glob -nocomplain $out_dir/*.mag]
 
 # DRAWING PROCEDURES
-proc grid {v} {return [expr {round($v * 200.0) / 200.0}]}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [grid [expr {min($x1,$x2)}]]um [grid [expr {min($y1,$y2)}]]um \
-        [grid [expr {max($x1,$x2)}]]um [grid [expr {max($y1,$y2)}]]um
-    paint $layer
-}
-
-proc at {layer x y hw hh} {rect $layer [expr {$x-$hw}] [expr {$y-$hh}] [expr {$x+$hw}] [expr {$y+$hh}]}
+source [file join [file dirname [info script]] draw.tcl]
 
 proc via1 {x y {along v}} {
     at via1 $x $y 0.13 0.13
@@ -29,23 +21,6 @@ proc via1 {x y {along v}} {
 proc via2 {x y} {at via2 $x $y 0.14 0.14; at m2 $x $y 0.14 0.19; at m3 $x $y 0.19 0.165}
 proc stack12 {x y} {via1 $x $y h; via2 $x $y}
 proc via2box {x y hw hh} {at via2 $x $y $hw $hh; at m2 $x $y [expr {$hw+0.09}] [expr {$hh+0.09}]; at m3 $x $y [expr {$hw+0.09}] [expr {$hh+0.09}]}
-
-# Tap ring on its contact centreline: diffusion, contacts, li and m1 all round.
-proc ring {diff cont x1 y1 x2 y2} {
-    foreach {a b c d} [list $x1 $y1 $x2 $y1  $x1 $y2 $x2 $y2  $x1 $y1 $x1 $y2  $x2 $y1 $x2 $y2] {
-        rect $diff [expr {$a-0.145}] [expr {$b-0.145}] [expr {$c+0.145}] [expr {$d+0.145}]
-        rect li [expr {$a-0.085}] [expr {$b-0.085}] [expr {$c+0.085}] [expr {$d+0.085}]
-        rect m1 [expr {$a-0.115}] [expr {$b-0.115}] [expr {$c+0.115}] [expr {$d+0.115}]
-    }
-    foreach {a b c d} [list $x1 $y1 $x2 $y1  $x1 $y2 $x2 $y2] {
-        rect $cont [expr {$a+0.3}] [expr {$b-0.085}] [expr {$c-0.3}] [expr {$d+0.085}]
-        rect mcon [expr {$a+0.3}] [expr {$b-0.085}] [expr {$c-0.3}] [expr {$d+0.085}]
-    }
-    foreach {a b c d} [list $x1 $y1 $x1 $y2  $x2 $y1 $x2 $y2] {
-        rect $cont [expr {$a-0.085}] [expr {$b+0.3}] [expr {$c+0.085}] [expr {$d-0.3}]
-        rect mcon [expr {$a-0.085}] [expr {$b+0.3}] [expr {$c+0.085}] [expr {$d-0.3}]
-    }
-}
 
 # One side of a ring: a horizontal tap line.
 proc tapline {diff cont x1 x2 y} {
