@@ -30,7 +30,7 @@ build/xschem/th_bias.spice: xschem/th_bias_core.sch
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/th_*.tcl))
 layout: $(LAYOUTS)
 
-build/layout/%.gds: layout/%.tcl layout/draw.tcl
+build/layout/%.gds: layout/%.tcl layout/common/draw.tcl
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $<
 
 # MERGED EXTRACTIONS

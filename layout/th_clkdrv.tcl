@@ -44,7 +44,7 @@ file mkdir $out_dir
 file delete {*}[glob -nocomplain $out_dir/th_clkdrv*.mag]
 
 # DRAWING PROCEDURES
-source [file join [file dirname [info script]] draw.tcl]
+source [file join [file dirname [info script]] common draw.tcl]
 
 # Single vias with metal 0.085 past the cut on every side.
 proc via1 {x y} {at via1 $x $y 0.13 0.13; at m1 $x $y 0.16 0.16; at m2 $x $y 0.16 0.16}

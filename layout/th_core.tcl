@@ -14,7 +14,7 @@ file mkdir $out_dir
 file delete {*}[glob -nocomplain $out_dir/*.mag]
 
 # DRAWING PROCEDURES
-source [file join [file dirname [info script]] draw.tcl]
+source [file join [file dirname [info script]] common draw.tcl]
 
 proc via1 {x y {along v}} {
     at via1 $x $y 0.13 0.13

@@ -1,5 +1,5 @@
-# Drawing primitives shared by the cells' layout scripts: boxes on the 5 nm grid, a box about its
-# centre, and a tap ring. Each script sources this file before it draws.
+# Drawing primitives shared by the cells' layout scripts, not a cell of its own: boxes on the
+# 5 nm grid, a box about its centre, and a tap ring. Each script sources this file before it draws.
 
 proc grid {v} {return [expr {round($v * 200.0) / 200.0}]}
 

@@ -152,7 +152,7 @@ merged` writes their extractions with parallel fingers merged (`layout/merge_fin
 | Path | Contents |
 |---|---|
 | `xschem/` | leaf cells, kept in xschem; `th_dac.sch`, a regular array, is typed out by `th_dac_gen.tcl` |
-| `layout/` | Magic Tcl scripts of the drawn cells (th_inbuf, th_dac, th_clkdrv, th_core), the drawing primitives three of them share (`draw.tcl`), the finger merge of their extractions and the script of their plots |
+| `layout/` | Magic Tcl scripts of the drawn cells (th_inbuf, th_dac, th_clkdrv, th_core), the drawing primitives three of them share (`common/draw.tcl`, not a cell), the finger merge of their extractions and the script of their plots |
 | `spice/` | the level above, `pam4_th.spice` (cells, logic, bridges and kit buffers), and `th_routes.spice`, the estimated loads of the routes between the cells |
 | `rtl/th_cal.sv` | calibration logic |
 | `model/` | real-number model of pam4_th (one module per analog cell, around th_cal) and its runner |
