@@ -50,13 +50,6 @@ source [file join [file dirname [info script]] common draw.tcl]
 proc via1 {x y} {at via1 $x $y 0.13 0.13; at m1 $x $y 0.16 0.16; at m2 $x $y 0.16 0.16}
 proc via2 {x y} {at via2 $x $y 0.14 0.14; at m2 $x $y 0.185 0.185; at m3 $x $y 0.185 0.185}
 
-proc place {cell x y} {
-    box position [grid $x]um [grid $y]um
-    return [getcell $cell 0 child 0 0]
-}
-
-# Finger pitch of the kit's generator, contacted diffusion between gates.
-proc pitch {l} {return [expr {2 * ceil(max($l, 0.185) / 0.01 - 1e-6) * 0.005 + 0.29}]}
 set fp [pitch $l]
 
 # DEVICES

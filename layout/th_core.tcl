@@ -39,18 +39,6 @@ proc strap {layer w x1 y1 x2 y2 {ext ""}} {
     rect $layer [expr {min($x1,$x2)-$ex}] [expr {min($y1,$y2)-$ey}] [expr {max($x1,$x2)+$ex}] [expr {max($y1,$y2)+$ey}]
 }
 
-proc device {kind w l nf args} {
-    return [magic::gencell_makecell sky130::sky130_fd_pr__${kind} w $w l $l nf $nf guard 0 {*}$args]
-}
-
-proc place {cell x y {orient 0}} {
-    box position [grid $x]um [grid $y]um
-    return [getcell $cell $orient child 0 0]
-}
-
-# Finger pitch of the kit's generator, contacted diffusion between gates.
-proc pitch {l} {return [expr {2 * ceil(max($l, 0.185) / 0.01 - 1e-6) * 0.005 + 0.29}]}
-
 # DEVICES
 # Finger widths go to the 10 nm grid that the generator draws on.
 proc finger {w nf} {return [expr {round(100.0 * $w / $nf) / 100.0}]}

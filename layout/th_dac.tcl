@@ -37,18 +37,6 @@ proc strap {layer w x1 y1 x2 y2} {
     rect $layer [expr {min($x1,$x2)-$h}] [expr {min($y1,$y2)-$h}] [expr {max($x1,$x2)+$h}] [expr {max($y1,$y2)+$h}]
 }
 
-proc device {kind w l nf args} {
-    return [magic::gencell_makecell sky130::sky130_fd_pr__${kind} w $w l $l nf $nf guard 0 {*}$args]
-}
-
-proc place {cell x y {orient 0}} {
-    box position [grid $x]um [grid $y]um
-    return [getcell $cell $orient child 0 0]
-}
-
-# Finger pitch of the kit's generator, contacted diffusion between gates.
-proc pitch {l} {return [expr {2 * ceil(max($l, 0.185) / 0.01 - 1e-6) * 0.005 + 0.29}]}
-
 # The kit's generator puts a device's diffusion 0.18 um (0.155 um for the W 5 L 2 NMOS) below its
 # origin when the gate contacts are on top, above it when they are below; gate contact pads lie
 # 0.205 to 0.435 um (0.16 to 0.39) beyond the diffusion.

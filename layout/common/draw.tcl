@@ -1,5 +1,5 @@
 # Drawing primitives shared by the cells' layout scripts, not a cell of its own: boxes on the
-# 5 nm grid, a box about its centre, and a tap ring. Each script sources this file before it draws.
+# 5 nm grid, a box about its centre, a tap ring, and the kit's devices made and placed. Each script sources this file before it draws.
 
 proc grid {v} {return [expr {round($v * 200.0) / 200.0}]}
 
@@ -29,3 +29,15 @@ proc ring {diff cont x1 y1 x2 y2} {
         rect m1 [expr {$a-0.115}] [expr {$b-0.115}] [expr {$c+0.115}] [expr {$d+0.115}]
     }
 }
+
+proc device {kind w l nf args} {
+    return [magic::gencell_makecell sky130::sky130_fd_pr__${kind} w $w l $l nf $nf guard 0 {*}$args]
+}
+
+proc place {cell x y {orient 0}} {
+    box position [grid $x]um [grid $y]um
+    return [getcell $cell $orient child 0 0]
+}
+
+# Finger pitch of the kit's generator, contacted diffusion between gates.
+proc pitch {l} {return [expr {2 * ceil(max($l, 0.185) / 0.01 - 1e-6) * 0.005 + 0.29}]}
