@@ -58,10 +58,10 @@ samples, `clkdrv_lag` 13.4 to 30.5 ps, th_core's droop 15.6 uV/ns worst and `hol
 125 C of each; mismatch rows run 30 (offset_mc) or 16 fixed-seed samples at tt. "Worst" is the
 worst corner's or sample's figure. The run took 15.6 minutes on 8 cores and 92 CPU-minutes (the
 user and system time of `time .ci/run`), against the 180 of the CI budget; a `make mismatch` run
-shared the machine at low priority. The final revision, 1f5488c (the layout scripts' shared
-primitives moved to one file, the merged extractions unchanged), ran the same CI on a clean clone:
-SIGNOFF PASS on every configuration, the datasheet table unchanged, 11.5 minutes and 80
-CPU-minutes on an otherwise idle machine. Each bench's share in the 8d8c46e run, in seconds of simulation
+shared the machine at low priority. The final revision, 77aa3a3 (the layout scripts' shared
+procedures moved to `layout/common/draw.tcl`, the merged extractions unchanged), ran the same CI on
+a clean clone: SIGNOFF PASS on every configuration, the datasheet table unchanged, 11.8 minutes
+and 82 CPU-minutes on an otherwise idle machine. Each bench's share in the 8d8c46e run, in seconds of simulation
 summed over its runs (from each run folder's first file's creation to its last write; each run is
 one ngspice or Icarus process): offset_mc 1993, channel 947, startup 680, powerdown 525, model
 393, inbuf_dc 373, dac_dc 273, comp 195, wake_cm 166, flow 147, droop 83, ac 26, stability 10,
