@@ -2,8 +2,8 @@
 """model: the real-number model against the transistors, at one corner.
 
 Block simulations at the corner (benches/model/dc.sp: the signal path's DC transfer in track and
-each trim bit's weight; benches/model/step.sp: pedestal, track settling and memory from line steps
-at the opening) give the parameters of model/pam4_th_model.sv. The whole pam4_th then runs the
+each trim bit's weight; benches/model/step.sp: the pedestal and its slope with the level, track
+settling and memory from line steps at the opening) give the parameters of model/pam4_th_model.sv. The whole pam4_th then runs the
 channel's PAM4 pattern on transistors with rst_n low, so th_cal holds the trim at mid-scale
 (benches/model/top.sp), and the model runs the same pattern at the same trim. Printed: every
 parameter, each level both ways, and level_err_mv, the largest difference of the four mean held
@@ -33,7 +33,7 @@ TRACK_LEAD = 0.1e-9  # tracked value read this long before phi crosses half supp
 ZERO, PLUS, STEP_UP, MINUS, STEP_DOWN = 1, 2, 3, 4, 5
 
 PARAMETERS = ["buf_gain", "buf_k3", "buf_offset_mv", "track_settle"] + [f"dac_w{bit}_mv" for bit in range(BITS)] + [
-    "pedestal_mv", "memory", "follower_gain", "follower_offset_mv",
+    "pedestal_mv", "pedestal_slope", "memory", "follower_gain", "follower_offset_mv",
     "comp_threshold0_mv", "comp_threshold1_mv", "comp_noise_mv"]
 
 ERROR_LINE = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
@@ -178,7 +178,8 @@ def line_fit(xs, ys):
 # OPENINGS
 
 def step_parameters(wave, vdd, gain, k3):
-    """pedestal, track_settle and memory from the step deck's six openings; see benches/model/step.sp."""
+    """pedestal, pedestal_slope, track_settle and memory from the step deck's six openings; see
+    benches/model/step.sp."""
     times, phi = wave["time"], wave["v(phi)"]
     openings = []
     for index in range(6):
@@ -190,8 +191,10 @@ def step_parameters(wave, vdd, gain, k3):
             "held": interpolate(times, wave["hold"], nominal + READ_DELAY),
             "out": interpolate(times, wave["out"], nominal + READ_DELAY)})
 
+    # The pedestal is a line in the tracked value, through the openings at zero, +top and -top.
+    tracked = [openings[index]["tracked"] for index in (ZERO, PLUS, MINUS)]
     pedestals = [openings[index]["held"] - openings[index]["tracked"] for index in (ZERO, PLUS, MINUS)]
-    pedestal = sum(pedestals) / 3
+    pedestal_slope, pedestal = line_fit(tracked, pedestals)
     step = buffer(gain, k3, TOP_LEVEL) - buffer(gain, k3, -TOP_LEVEL)
     if step == 0:
         raise BenchError("the buffer passes no step")
@@ -202,9 +205,10 @@ def step_parameters(wave, vdd, gain, k3):
     track_settle = (settle_up + settle_down) / 2
     moved_up = (openings[STEP_UP]["held"] - openings[PLUS]["held"]) / step
     moved_down = (openings[STEP_DOWN]["held"] - openings[MINUS]["held"]) / -step
-    memory = track_settle + (moved_up + moved_down) / 2
-    return {"pedestal": pedestal, "track_settle": track_settle, "memory": memory,
-            "pedestal_slope": (pedestals[1] - pedestals[2]) / (2 * TOP_LEVEL), "openings": openings}
+    # The settling's shortfall reaches the held value through the pedestal's slope as well.
+    memory = (1 + pedestal_slope) * track_settle + (moved_up + moved_down) / 2
+    return {"pedestal": pedestal, "pedestal_slope": pedestal_slope, "track_settle": track_settle,
+            "memory": memory, "openings": openings}
 
 
 # COMPARISON
@@ -224,7 +228,8 @@ def parameters(line, trim, wave, vdd):
     steps = step_parameters(wave, vdd, gain, k3)
     values = {"buf_gain": gain, "buf_k3": k3, "buf_offset_mv": 1e3 * buffer_offset, "track_settle": steps["track_settle"]}
     values |= {f"dac_w{bit}_mv": 1e3 * weight for bit, weight in enumerate(weights)}
-    values |= {"pedestal_mv": 1e3 * steps["pedestal"], "memory": steps["memory"],
+    values |= {"pedestal_mv": 1e3 * steps["pedestal"], "pedestal_slope": steps["pedestal_slope"],
+               "memory": steps["memory"],
                "follower_gain": follower_gain, "follower_offset_mv": 1e3 * follower_offset,
                "comp_threshold0_mv": 0.0, "comp_threshold1_mv": 0.0, "comp_noise_mv": 0.0}
     return values, steps
@@ -327,7 +332,7 @@ def main():
     trim = read_table(folder / "trim_sweep.txt", ["v-sweep", "track"])
     simulate(prepare("step.sp", folder, header, netlist), folder, ["step_wave.txt"])
     wave = read_table(folder / "step_wave.txt", ["time", "v(phi)", "track", "hold", "out"])
-    values, steps = parameters(line, trim, wave, vdd)
+    values, _ = parameters(line, trim, wave, vdd)
 
     # TRANSISTORS
     log = simulate(prepare("top.sp", folder, header, netlist, {"PIN_CM": pin_cm}), folder, ["held.txt"])
@@ -343,7 +348,6 @@ def main():
 
     for name in PARAMETERS:
         print(f"{name} = {values[name]:.6g}")
-    print(f"pedestal_slope_mv_per_v = {1e3 * steps['pedestal_slope']:.6g}")
     print(f"pin_top_level_mv = {1e3 * point(line['v-sweep'], line['pin'], 2 * TOP_LEVEL):.6g}")
     for index in range(4):
         print(f"transistor_level{index}_mv = {transistor[index]:.4f}")

@@ -161,7 +161,8 @@ def model_parameters(offset_mv, weights_mv, threshold0_mv, threshold1_mv):
     gain, compression, pedestal and memory leave nothing to add."""
     values = {
         "buf_gain": 1.0, "buf_k3": 0.0, "buf_offset_mv": offset_mv, "track_settle": 0.0,
-        "pedestal_mv": 0.0, "memory": 0.0, "follower_gain": 1.0, "follower_offset_mv": 0.0,
+        "pedestal_mv": 0.0, "pedestal_slope": 0.0, "memory": 0.0, "follower_gain": 1.0,
+        "follower_offset_mv": 0.0,
         "comp_threshold0_mv": threshold0_mv, "comp_threshold1_mv": threshold1_mv,
         "comp_noise_mv": 0.0,
     }

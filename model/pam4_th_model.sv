@@ -4,7 +4,7 @@
 //   buffer      b(v) = buf_gain * v * (1 - buf_k3 * v^2)
 //   DAC         d(code) = sum_i (bit_i - 1/2) * dac_w_i
 //   tracked     t = b(v_now) - track_settle * (b(v_now) - b(v_prev)) + buf_offset + d(trim)
-//   held        h = t + pedestal + memory * (b(v_now) - b(v_prev))          (M4)
+//   held        h = t + pedestal + pedestal_slope * t + memory * (b(v_now) - b(v_prev))   (M4)
 //   output      out = follower_gain * h + follower_offset
 //   comparator  strobed as clk rises: swap low q = out + n > comp_threshold0,
 //               swap high q = out + n < comp_threshold1
@@ -111,6 +111,7 @@ module th_core_model (
 );
 
   real pedestal_mv;                    // charge injection and clock feedthrough left by the dummies
+  real pedestal_slope;                 // the pedestal's growth with the tracked value, mV per mV
   real memory;                         // last step's share in the held value, follower drag less cross devices (M4)
   real follower_gain;                  // source-follower gain, outp - outn over hp - hn
   real follower_offset_mv;             // follower pair mismatch
@@ -121,10 +122,10 @@ module th_core_model (
   always @(posedge phi or tp_mv)
     if (phi) hold_mv <= tp_mv;
 
-  // Opening: the pedestal, and the follower's lag behind the last step coupled in through its gate
-  // capacitance over Chold.
+  // Opening: the pedestal, a line in the tracked value, and the follower's lag behind the last step
+  // coupled in through its gate capacitance over Chold.
   always @(negedge phi)
-    hold_mv <= tp_mv + pedestal_mv + memory * step_mv;
+    hold_mv <= tp_mv + pedestal_mv + pedestal_slope * tp_mv + memory * step_mv;
 
   always @* out_mv = follower_gain * hold_mv + follower_offset_mv;
 
@@ -173,7 +174,7 @@ module pam4_th_model (
     output logic [7:0] trim
 );
 
-  localparam int PARAM_COUNT = 19;
+  localparam int PARAM_COUNT = 20;
 
   logic bias_ok;
   logic phi;
@@ -202,7 +203,7 @@ module pam4_th_model (
       "buf_gain", "buf_k3", "buf_offset_mv", "track_settle",
       "dac_w0_mv", "dac_w1_mv", "dac_w2_mv", "dac_w3_mv",
       "dac_w4_mv", "dac_w5_mv", "dac_w6_mv", "dac_w7_mv",
-      "pedestal_mv", "memory", "follower_gain", "follower_offset_mv",
+      "pedestal_mv", "pedestal_slope", "memory", "follower_gain", "follower_offset_mv",
       "comp_threshold0_mv", "comp_threshold1_mv", "comp_noise_mv"};
 
   // Sets one parameter by its name; 0 for a name the model does not have.
@@ -221,6 +222,7 @@ module pam4_th_model (
     else if (name == "dac_w6_mv")          dac.dac_w6_mv = value;
     else if (name == "dac_w7_mv")          dac.dac_w7_mv = value;
     else if (name == "pedestal_mv")        core.pedestal_mv = value;
+    else if (name == "pedestal_slope")     core.pedestal_slope = value;
     else if (name == "memory")             core.memory = value;
     else if (name == "follower_gain")      core.follower_gain = value;
     else if (name == "follower_offset_mv") core.follower_offset_mv = value;

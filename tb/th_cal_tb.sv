@@ -71,6 +71,7 @@ module th_cal_tb;
     for (int i = 0; i < 8; i++)
       set_param($sformatf("dac_w%0d_mv", i), i == 0 ? STEP_MV : STEP_MV * (1 << i));
     set_param("pedestal_mv", 0.0);
+    set_param("pedestal_slope", 0.0);
     set_param("memory", 0.0);
     set_param("follower_gain", 1.0);
     set_param("follower_offset_mv", 0.0);

@@ -54,6 +54,13 @@ expect model_chain.txt levels [list \
     level0_mv [chain -200.0] 1e-4 level1_mv [chain [expr {-$a}]] 1e-4 \
     level2_mv [chain $a] 1e-4 level3_mv [chain 200.0] 1e-4 isi_mv 0.0 1e-6]
 
+# A pedestal of -2 mV plus 3% of the tracked value: h = 1.03 t - 2 (0.97 t with the slope's sign
+# turned, 1.06 t with it doubled).
+proc sloped {v} { global mid; expr {1.03 * ($v + $mid) - 2.0} }
+expect model_pedestal_slope.txt levels [list \
+    level0_mv [sloped -200.0] 1e-4 level1_mv [sloped [expr {-$a}]] 1e-4 \
+    level2_mv [sloped $a] 1e-4 level3_mv [sloped 200.0] 1e-4 isi_mv 0.0 1e-6]
+
 # Memory 0.05: each level follows every level, so b(v_now) - b(v_prev) spreads over 400 mV and
 # isi = 0.05*400 = 20 mV. Mean step after the pattern's predecessors: level 0 (0 0 1 2 3 before it)
 # -160 mV, level 1 (0 3 1 2) -66.67, level 2 (0 1 3 2) +66.67, level 3 (0 1 2 3) +200 mV.

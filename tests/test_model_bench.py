@@ -16,6 +16,20 @@ DAC_OFFSET = 0.35e-3
 PEDESTAL, TRACK_SETTLE, MEMORY = 1.5e-3, 0.02, 0.05  # settling 0.03 up, 0.01 down; memory 0.06 up, 0.04 down
 
 LINE = ["v-sweep", "track", "hold", "out"]
+WAVE = ["time", "v(phi)", "track", "hold", "out"]
+
+
+def sloped(wave, slope):
+    """The step wave with slope times each opening's tracked value added to its held value, as a
+    pedestal that grows with the level would add it."""
+    times, hold = wave["time"], list(wave["hold"])
+    for index in range(6):
+        nominal = model.FIRST_OPENING + index * model.PERIOD
+        tracked = model.interpolate(times, wave["hold"], nominal - model.TRACK_LEAD)
+        for row, time in enumerate(times):
+            if nominal + 0.3e-9 < time < nominal + 4.9e-9:
+                hold[row] += slope * tracked
+    return wave | {"hold": hold}
 
 
 def figures(name):
@@ -75,8 +89,27 @@ class Openings(unittest.TestCase):
         wave = model.read_table(CASES / "modelbench_step_wave.txt", ["time", "v(phi)", "track", "hold", "out"])
         steps = model.step_parameters(wave, 1.8, GAIN, K3)
         self.assertAlmostEqual(steps["pedestal"], PEDESTAL, places=12)
+        self.assertAlmostEqual(steps["pedestal_slope"], 0.0, places=12)
         self.assertAlmostEqual(steps["track_settle"], TRACK_SETTLE, places=9)
         self.assertAlmostEqual(steps["memory"], MEMORY, places=9)
+
+    def test_pedestal_slope(self):
+        # A slope of either sign leaves the intercept, the settling and the memory as they were.
+        wave = model.read_table(CASES / "modelbench_step_wave.txt", WAVE)
+        for slope in (0.04, -0.04):
+            steps = model.step_parameters(sloped(wave, slope), 1.8, GAIN, K3)
+            self.assertAlmostEqual(steps["pedestal_slope"], slope, places=9)
+            self.assertAlmostEqual(steps["pedestal"], PEDESTAL, places=12)
+            self.assertAlmostEqual(steps["track_settle"], TRACK_SETTLE, places=9)
+            self.assertAlmostEqual(steps["memory"], MEMORY, places=9)
+
+    def test_pedestal_slope_reaches_the_parameters(self):
+        line = model.read_table(CASES / "modelbench_line_sweep.txt", LINE)
+        trim = model.read_table(CASES / "modelbench_trim_sweep.txt", ["v-sweep", "track"])
+        wave = sloped(model.read_table(CASES / "modelbench_step_wave.txt", WAVE), 0.04)
+        values, _ = model.parameters(line, trim, wave, 1.8)
+        self.assertAlmostEqual(values["pedestal_slope"], 0.04, places=9)
+        self.assertAlmostEqual(values["pedestal_mv"], 1e3 * PEDESTAL, places=9)
 
     def test_no_opening_fails(self):
         wave = model.read_table(CASES / "modelbench_step_wave.txt", ["time", "v(phi)", "track", "hold", "out"])

@@ -110,7 +110,7 @@ class Inputs(unittest.TestCase):
         self.assertEqual(float(values["dac_w0_mv"]), 0.8 * 0.625)
         self.assertEqual(float(values["comp_threshold0_mv"]), 3.1)
         self.assertEqual(float(values["comp_threshold1_mv"]), -2.9)
-        self.assertEqual(len(values), 19)
+        self.assertEqual(len(values), 20)
 
 
 if __name__ == "__main__":

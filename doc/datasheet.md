@@ -304,15 +304,17 @@ with the resistance of both cells extracted too (design run): 23.9, 37.6, 30.1 a
 
 `model/pam4_th_model.sv` models each analog cell by its equation, around the unchanged
 calibration logic: the buffer's gain and compression, b(v) = G v (1 - k3 v^2), with its offset and
-a one-step track settling; the DAC as one weight per bit; the core's pedestal and the held value's
-memory of the previous symbol (alpha times its step); the followers' gain and offset; and the
-comparator's switching threshold in each swap state. The `model` bench takes every parameter from
-block simulations at the corner and compares the model's four mean held levels with a transistor
-run of the same pattern at the reset trim: 3.83 mV at tt, 3.67 at ss_cold, 3.00 at ss_hot and 3.63 at ff_hot in the sign-off run (row `model_agreement`, at most 5 mV). The
-pedestal's dependence on the level (12.3 mV/V at tt, 12.9 to 19.5 mV/V at the other corners) is
-not in the model's equations, and is most of that difference. The fitted memory (the share of the
-last symbol's step left in the held value) is 0.0024 at tt, -0.0039 at ss_cold, -0.0012 at ss_hot
-and 0.0038 at ff_hot: the cross devices cancel the followers' drag within the track settling.
+a one-step track settling; the DAC as one weight per bit; the core's pedestal as a line in the
+tracked value t, p0 + p1 t, and the held value's memory of the previous symbol (alpha times its
+step); the followers' gain and offset; and the comparator's switching threshold in each swap
+state. The `model` bench takes every parameter from block simulations at the corner and compares
+the model's four mean held levels with a transistor run of the same pattern at the reset trim. The
+performance table gives the difference at the four corners (`model agreement`) and at 1.62 and
+1.98 V at each of them (`model agreement supply`). The pedestal grows with the level: the
+fitted p1 is 0.016 at tt and 0.0073 to 0.022 over the corners at
+both supplies, largest at ss, 1.98 V, -40 C (sign-off run). The fitted memory (the share of the
+last symbol's step left in the held value) is 0.0024 at tt, -0.0033 at ss_cold, 0.0004 at ss_hot
+and 0.0049 at ff_hot: the cross devices cancel the followers' drag within the track settling.
 
 ## Calibration logic timing
 

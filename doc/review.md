@@ -37,7 +37,7 @@ cancellation. Other runs are `make runs`, `make crossings`, `make mismatch`
 | R2 (revised) | changed | Once th_core is extracted its devices can't be shifted by name (P3). A 58 mV shift of each common-gate device, tried in their place, compressed one side at ss_cold (RLM 0.964 in the sign-off run of `make test`); 20 mV each way still gave 0.974. The channel now carries only the comparator's 5 mV shift: its ss_cold rerun gives RLM 0.978, residual 0.12 mV, trim 129. The calibration under mismatch was then shown by the `calibration` bench's 16 random samples (residual 0.058 to 0.393 mV); that bench has since been folded into `offset_mc` (P2): 30 samples at tt, transistor residual at most 0.600 mV in the sign-off run of 481f5ef. |
 | P1 | fixed | `offset_mc` takes each swap state's switching threshold in situ, from the decisions of that sample's transistor calibration and the outputs they saw (read over the last nanosecond of hold, where the residual is read), and feeds them with the DAC weights fitted from the same trials to the model with th_cal; own row `model_residual_agreement` holds the transistor and model outputs within 1 mV. `make mismatch` on 481f5ef, 120 samples: at most 0.243 mV apart. A first fit of the output against the code as a straight line missed a 2 mV short carry in tt sample 16 and left 1.03 mV between them (`doc/failures.md`). |
 | P4 | fixed | `offset_mc` runs the whole pam4_th netlist once a sample; every per-sample figure (thresholds, offset, DAC weights, transistor residual) comes from that run. |
-| P5 | fixed | Planted fault `phib_wrong_stage`: the phib inverter takes its gates from the stage before phi, so the dummies open with the switches. The model's pedestal is a constant and cannot follow the signal-dependent charge: in a design run at tt the pedestal slope went from 10 to 48 mV/V and `model.level_err_mv` from 1.66 to 9.11 mV, so `model_agreement` catches it; the sign-off run reruns it at every corner. Since the clock driver is drawn, every pam4_th bench runs on its extraction, so the fault, a schematic slip, now lives in `signoff/th_clkdrv.toml`, where LVS against the drawn driver catches it (CI run of 8d8c46e); the `model_agreement` figures above are of the schematic driver. |
+| P5 | fixed | Planted fault `phib_wrong_stage`: the phib inverter takes its gates from the stage before phi, so the dummies open with the switches. With the model's pedestal then a constant, which could not follow the signal-dependent charge, a design run at tt moved the pedestal slope from 10 to 48 mV/V and `model.level_err_mv` from 1.66 to 9.11 mV, so `model_agreement` caught it; the sign-off run of that revision reran it at every corner. Since the clock driver is drawn, every pam4_th bench runs on its extraction, so the fault, a schematic slip, now lives in `signoff/th_clkdrv.toml`, where LVS against the drawn driver catches it (CI run of 8d8c46e); the `model_agreement` figures above are of the schematic driver. |
 | F1 | fixed | The coupling is drawn, not in the devices: on the schematic the same step moves the held value by 0.00045% at tt (`signoff sim ... feedthrough --schematic`). A row of bare li/m1 strips above the switch units couples each hold node to the other input by as much as the switch strips couple it to its own (hp 9.19 fF to tp, 9.39 fF to tn; hn 9.57 fF to tn, 9.46 fF to tp, extracted). Sidewalls of the same layers at the same spacing follow each other over the cap corners, where a capacitor trimmed at one corner would not. Own row `hold_feedthrough` on the core alone (`core_feedthrough`, 400 mV differential step 0.17 to 0.29 ns after the opening over the corners, 0.25 ns at tt; read 3 ns after the opening): 0.80 to 0.88% before the cancellation, 0.0072% (tt) to 0.0132% (ss_cold) after it, against 0.1%; 8 mismatch samples at each of tt and ss_cold: at most 0.0148%. Planted fault `cancel_own_input` (the row's outer strips on each hold node's own input): 1.33% at tt in a design run. `held_memory` in the `channel` run: 0.93 (tt), 2.23 (ss_cold), 2.34 (ss_hot), 1.26 mV (ff_hot), at most 4, once the clock driver and the cross devices had followed (`doc/failures.md`). |
 | G3 | fixed | The cancellation is sized to the coupling, not a copy of the switch: about 10 fF more on each hold node and 14 fF more on each of tp and tn, all couplings summed on the extraction (hp 77.5 to 87.7 fF, tp 19.4 to 33.8 fF), against about 25 fF each for the copy. `ac`: track bandwidth 1.415 GHz worst (ss, 125 C), at least 1.39. The droop rise that G3 warns of came back (26.4 uV/ns at ss, 125 C, core alone) and was cured at its cause, the phi-to-phib gap, with wider last stages in th_clkdrv, not by moving the window: core `droop` 10.48 uV/ns worst, pam4_th `droop` 8.52 uV/ns worst. Whether `held_memory` still holds once the buffer, DAC and clock driver are drawn is answered only when they are (F2). |
 | F5 | fixed | The supply check no longer leans on the V/R current: a divider of vdd drives two PNP branches (1x and 8x emitters) through matched resistors, and a pair compares them, so the trip is a bandgap quantity near 1.51 V that holds at any supply and before either loop is up, with a small hysteresis. `startup`, sign-off run, on 1 us, 1 ms and 10 ms ramps and from pd's fall: bias_ok rises once per ramp, at 1.499 to 1.522 V on the slow ramps (own row `bias_ok_by_1v62`, at most 1.62 V), with both currents within 0.08 % of their settled values at that supply (own row `bias_ok_current`, at most 10 %), and falls in a 1 us dip to 1.38 V (own row `bias_ok_dip`); 16 mismatch samples at tt: 1.502 to 1.544 V, within 0.01 %. The datasheet drops the rule on rst_n. The dip on the whole channel, `supply_dip` of `make runs` at tt (1.8 to 1.3 V for 1 us after a calibration): bias_ok fell 0.16 us after the supply began to fall, cal_done followed, bias_ok returned 0.35 us and cal_done 1.10 us after the supply, residual 0.09 mV before and -0.04 mV after. |
@@ -47,7 +47,7 @@ cancellation. Other runs are `make runs`, `make crossings`, `make mismatch`
 | F2 | partly fixed; th_comp and th_bias open, listed (`drawn_signal_path`) | th_inbuf, th_dac and th_clkdrv are drawn (`layout/th_inbuf.tcl`, `th_dac.tcl`, `th_clkdrv.tcl`), each with its own configuration of kind analog: DRC zero, LVS match and one own row (`inbuf_gain` 0.971 to 1.072, `dac_carry` at most 0.358 LSB over 16 samples, `clkdrv_lag` 13.4 to 30.5 ps), all SIGNOFF PASS in the CI run of 8d8c46e. Every pam4_th bench runs on the merged extractions of the four drawn cells in that run. Drawing them found the DAC's held-value memory (8.1 mV at ff_hot, now 1.2 mV) and the clock driver's gate resistance (`doc/failures.md`). th_comp and th_bias are still schematics. |
 | F4 | spread fixed; carry shift open, listed | Units of W 4, L 3.2 um (12.8 times the old area) with a local diode that runs them at gm/I near 6, each bit's units point-symmetric about the array's centre with a ring of dummies (`layout/th_dac.tcl`). Own row `dac_carry`, 16 samples at tt on the extracted DAC: at most 0.358 LSB (CI run of 8d8c46e; 9 of 16 beyond 0.5 LSB with the old units). `make mismatch` on 8d8c46e: carry step sigma 0.15 to 0.19 LSB (0.34 to 0.65 before), but a shift common to the samples of -0.23 to -0.36 LSB leaves 16 of 120 beyond 0.5 LSB (the row "Mismatch (drawn path)"; `dac_dnl_mismatch`). |
 | G5 | fixed | pam4_th simulates the extractions with parallel fingers merged (`layout/merge_fingers.py`, signoff's `extracted` key), each cell's own configuration Magic's own: th_core 269 devices and capacitors merged into 76, th_inbuf 495 into 224, th_dac 815 into 359, th_clkdrv 122 into 49. CPU time of each bench in the CI run of 8d8c46e: in the README. |
-| F3 | open, not built yet | The model's level-dependent pedestal is most of `model_agreement`: 3.83 mV at tt in the sign-off run of the power-down revision, 3.89 before it. |
+| F3 | fixed | The model's pedestal is p0 + p1 t, both fitted from the step deck's openings at zero and either top level. Own row `model_agreement_supply`, 1.62 and 1.98 V at each corner: at most 1.48 mV (tt, 1.98 V). |
 | J1 | open, listed (`rc_bandwidth`) | Design runs of `ac` at ss, 1.62 V, 125 C on scratch copies of pam4_th.toml, the other cells merged with capacitance: on 8d8c46e, all four drawn cells with capacitance only 1.3697 GHz and th_core and th_inbuf with resistance 1.2735 GHz (-7.0 %); on bc46ca7 (the DAC before its switch change, 1.3704 GHz with capacitance only), th_core alone with resistance 1.3109 (-4.3 %) and th_inbuf alone 1.3206 (-3.6 %). The core's three recorded attempts brought its share from 10.3 % to 4.1 % (`doc/failures.md`). Of the buffer's, about 3 % is the contact resistance that Magic puts at R_L's ends, which the kit's res_high_po model already holds in its head resistance (shorting it gives 0.45 %). The DAC's resistance raised the bandwidth slightly (1.4460 against 1.4397 GHz, its own design run) and its 22,892 resistors made the run too slow to repeat with the others. The clock driver with resistance keeps `clkdrv_lag` at 16.1 to 37.6 ps. |
 | J5 | fixed | The estimates are one subcircuit, th_routes (`spice/th_routes.spice`), in pam4_th and in every deck that wires the path by hand (ac, droop, noise, clkdrv, clkdrv_lag, inbuf_gain, pd_cells, wake_cm and the model's dc and step decks). `ac` at ss, 1.62 V, 125 C, extracted core: 1.415 GHz without them (the G3 run), 1.410 GHz with them (the capacitance-only run of J1's first attempt). |
 | H1, H2, H3, J2, J3, J4 | open, not built yet | They come with the model's next revision and known-answer tests of the in-deck measurements (H1 to H3, J3) and with the macro (J2, J4). The power-down bench already uses Gear after the trapezoidal rule stopped at ff, 125 C (`doc/failures.md`); H1 itself was not rerun. |
