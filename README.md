@@ -85,7 +85,7 @@ and 61 (th_core) seconds of wall time for all their checks.
 | Unknown outputs after reset | 0 | 0 | Icarus | met |
 | Logic route violations; setup and hold slack | 0; at least 0 ns | 0; 0.53 ns; 0.06 ns | OpenROAD, sky130hd, slow and fast | met (no 125 C Liberty: see the datasheet) |
 | Offset before calibration (stretch, 30 samples) | at most 80 mV | 16.1 mV | tt | met, model |
-| Hold SNR (stretch, a .noise estimate) | at least 58 dB | 59.60 dB | ff_hot, 125 C | met, extracted cells |
+| Hold SNR (stretch, a .noise estimate) | at least 58 dB | 59.60 dB | ff_hot, 125 C | not met at the outputs; 59.60 dB is the noise sampled at the hold nodes, without the output followers' noise on the 500 fF loads |
 | Input S11 to 1 GHz (stretch) | at most -10 dB | -14.66 dB | ff_hot | met, extracted cells |
 | CG pair saturation margin (own row) | at least 0 mV | 46.0 mV | ff, 1.62 V, 125 C | met, extracted buffer and DAC |
 | Model agreement at 1.62 and 1.98 V at each corner (own row) | at most 5 mV | 1.48 mV | tt, 1.98 V | met, model against extracted cells |

@@ -3,8 +3,10 @@
 pam4_th is a differential track-and-hold on SKY130 (sky130A, 1.8 V devices) for the eye-monitor ADC
 of an automotive multi-gigabit Ethernet PHY. It tracks the 100 ohm line while `clk` is high and
 holds it while `clk` is low; the sample is taken as the switches open, one clock-driver delay
-after `clk` falls (0.21 ns at tt and 0.18 to 0.30 ns over the four corners, mid-supply points,
-design runs of the `clkdrv` bench of `runs/runs.toml` on 8d8c46e, schematic driver and core). The ADC samples `outp` and `outn` during the hold phase:
+after `clk` falls (0.21 ns at tt and 0.18 to 0.30 ns over the four corners for the schematic
+driver and core, mid-supply points, design runs of the `clkdrv` bench of `runs/runs.toml` on
+8d8c46e; the drawn driver that pam4_th uses opens the switches later, and its delay is not given
+here). The ADC samples `outp` and `outn` during the hold phase:
 PMOS source followers near 1.1 V common mode, each for a 500 fF load. At 100 MS/s and 1 GBd the
 switch opens ten symbols later each period, so a pattern whose length is prime to ten is visited
 symbol by symbol in equivalent time.
@@ -130,7 +132,8 @@ mismatch samples at tt (own rows, at most 2 mV).
 
 ## Performance
 
-The table below is the output of `python3 doc/datasheet_table.py` on the sign-off run, pasted in.
+The table below is the output of `python3 doc/datasheet_table.py` on the sign-off run, pasted in,
+with the hold SNR row's status added to its last column by hand.
 Least, typical and greatest are over the four locked corners (tt 1.8 V 27 C; ss 1.62 V -40 C;
 ss 1.62 V 125 C, res and cap high; ff 1.98 V 125 C, res and cap low) and, where a row asks, -40,
 27 and 125 C at each; typical is the tt value, or the median sample for a mismatch row (30 or 16
@@ -147,7 +150,7 @@ project's own, or a stretch row that gates nothing.
 | power | ≤ 30 mW | 22.11 | 22.11 | 22.11 | tt | extracted cells, logic co-simulated | locked |
 | model agreement | ≤ 5 mV | 2.077 | 2.917 | 2.918 | ss_cold | model against extracted cells | locked |
 | offset before cal | ≤ 80 mV | 0.4222 | 4.741 | 16.12 | tt sample 6 | model with th_cal, from extracted-cell runs | stretch |
-| hold snr | ≥ 58 dB | 59.6 | 59.73 | 59.96 | ff_hot temp=125 | extracted cells | stretch |
+| hold snr | ≥ 58 dB | 59.6 | 59.73 | 59.96 | ff_hot temp=125 | extracted cells | stretch; not met at the outputs; 59.60 dB is the noise sampled at the hold nodes, without the output followers' noise on the 500 fF loads |
 | s11 | ≤ -10 dB | -17.42 | -17.14 | -14.66 | ff_hot | extracted cells | stretch |
 | function tt | ≥ 100 mV | 128.2 | 128.2 | 128.2 | tt | extracted cells, logic co-simulated | locked |
 | function | ≥ 80 mV | 112.3 | 128.2 | 133.7 | ff_hot | extracted cells, logic co-simulated | locked |

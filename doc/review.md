@@ -17,7 +17,7 @@ cancellation. Other runs are `make runs`, `make crossings`, `make mismatch`
 | D2 | fixed | `make runs`, `headroom`: top level held, trim 0 and 255. The follower top keeps 247 mV over Vdsat at ss_cold and 418 mV at ff, 1.62 V, 125 C; top hold level 0.618 V at ss_hot with trim 255. |
 | D3 | open, listed | `inbuf_dc` at ss_cold (design run): compression 1.98% against the 1.2% stage budget, CG Vov 0.338 V (at least 0.30 V). The channel's RLM is 0.981 at ss_cold, so the binding row holds; the stage budget does not. See `doc/failures.md`. |
 | D4 | fixed | Sign-off run, `ac` at every corner and -40/27/125 C: worst 1.483 GHz at ss, 1.62 V, 125 C. That run's Ron x Chold is 44 ps against the 30 ps budget, which the other terms absorb. |
-| D5 | fixed | Poly pull-up, 410 fF MIM hold capacitors. Sign-off run, `noise` at 125 C: 58.84 to 59.30 dB, an estimate from .noise (kT/C of both hold capacitors and the buffer's noise over the track bandwidth). |
+| D5 | fixed at the hold nodes; not met at the outputs | Poly pull-up, 410 fF MIM hold capacitors. Sign-off run, `noise` at 125 C: 58.84 to 59.30 dB, an estimate from .noise (kT/C of both hold capacitors and the buffer's noise over the track bandwidth). That figure leaves out the output followers' noise on the 500 fF loads, which the ADC samples, so the stretch row is not met at the outputs. |
 | D6 | fixed | `startup` at every corner: bias_ok 0.14 to 0.45 us after a 1 us ramp with both currents past 99.99%. `make runs`, `powerup` at tt: bias_ok 0.137 us after the ramp, calibration done 0.88 us after rst_n. |
 | D7 | fixed | `logic`: codes x.01, x.49, x.51 and x.99 at six values, both signs, four comparator offsets, all within a half step. The fix also moved the final code to c1 + c2 + 2 (`doc/failures.md`). |
 | D8 | handled in the datasheet | `make runs`, `powerup` at tt: the pins settle with a time constant of about 11 us; a calibration 1 us after power-up gave code 162 against 168 at the operating point. The datasheet asks for 55 us with 100 nF. The run did not reach the settled state. |
