@@ -55,13 +55,18 @@ and its own row: `inbuf_gain` 0.971 to 1.072, `dac_carry` at most 0.358 LSB over
 samples, `clkdrv_lag` 13.4 to 30.5 ps, th_core's droop 15.6 uV/ns worst and `hold_feedthrough`
 0.040% worst), and `signoff/pam4_th.toml` ends SIGNOFF PASS. Corners are the four locked ones (tt
 1.8 V 27 C; ss 1.62 V -40 C; ss 1.62 V 125 C; ff 1.98 V 125 C) and, where a row asks, -40, 27 and
-125 C of each; mismatch rows run 30 (offset_mc) or 16 fixed-seed samples at tt. "Worst" is the
-worst corner's or sample's figure. The run took 15.6 minutes on 8 cores and 92 CPU-minutes (the
+125 C or 1.62 and 1.98 V of each; mismatch rows run 30 (offset_mc) or 16 fixed-seed samples at
+tt. "Worst" is the worst corner's or sample's figure. The run took 15.6 minutes on 8 cores and 92 CPU-minutes (the
 user and system time of `time .ci/run`), against the 180 of the CI budget; a `make mismatch` run
-shared the machine at low priority. The final revision, 77aa3a3 (the layout scripts' shared
-procedures moved to `layout/common/draw.tcl`, the merged extractions unchanged), ran the same CI on
+shared the machine at low priority. Revision 77aa3a3 (the layout scripts' shared
+procedures moved to `layout/common/draw.tcl`, the merged extractions unchanged) ran the same CI on
 a clean clone: SIGNOFF PASS on every configuration, the datasheet table unchanged, 11.8 minutes
-and 82 CPU-minutes on an otherwise idle machine. Each bench's share in the 8d8c46e run, in seconds of simulation
+and 82 CPU-minutes on an otherwise idle machine. Revision 40e5850 (the model's pedestal as a line
+in the tracked value, and own row `model_agreement_supply`) ran it again on a clean clone: SIGNOFF
+PASS on every configuration, 17.2 minutes and 121 CPU-minutes on an otherwise idle machine, of
+which the model bench's twelve runs took 946 s (first to last file write in each run folder). The
+two model rows below are from that run, and every other row of the datasheet table came out as in
+the 8d8c46e run. Each bench's share in the 8d8c46e run, in seconds of simulation
 summed over its runs (from each run folder's first file's creation to its last write; each run is
 one ngspice or Icarus process): offset_mc 1993, channel 947, startup 680, powerdown 525, model
 393, inbuf_dc 373, dac_dc 273, comp 195, wake_cm 166, flow 147, droop 83, ac 26, stability 10,

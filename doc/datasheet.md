@@ -20,7 +20,9 @@ signoff/pam4_th.toml` inside `make test` (CI) on a clean clone of revision 8d8c4
 except the plots and the paragraphs that name another revision: the four drawn cells (th_inbuf,
 th_dac, th_clkdrv, th_core) are their layouts' extractions (capacitance, parallel fingers merged),
 th_comp and th_bias are schematic netlists with junction areas, the routes between the cells are
-estimated loads (`spice/th_routes.spice`), and the calibration logic is co-simulated in Icarus.
+estimated loads (`spice/th_routes.spice`), and the calibration logic is co-simulated in Icarus. The
+model rows of the performance table and the figures of the model section come from the same CI
+run on revision 40e5850, in which every other row of that table came out as in the 8d8c46e run.
 
 ## Pins
 
@@ -136,8 +138,9 @@ The table below is the output of `python3 doc/datasheet_table.py` on the sign-of
 with the hold SNR row's status added to its last column by hand.
 Least, typical and greatest are over the four locked corners (tt 1.8 V 27 C; ss 1.62 V -40 C;
 ss 1.62 V 125 C, res and cap high; ff 1.98 V 125 C, res and cap low) and, where a row asks, -40,
-27 and 125 C at each; typical is the tt value, or the median sample for a mismatch row (30 or 16
-fixed-seed samples at tt). "Kind" says whether the limit is the specification's (locked), the
+27 and 125 C or 1.62 and 1.98 V at each; typical is the tt value (the higher of the two at tt for a
+row at both supplies), or the median sample for a mismatch row (30 or 16 fixed-seed samples at
+tt). "Kind" says whether the limit is the specification's (locked), the
 project's own, or a stretch row that gates nothing.
 
 | Row | Limit | Least | Typical | Greatest | Worst at | Simulated | Kind |
@@ -148,7 +151,7 @@ project's own, or a stretch row that gates nothing.
 | rlm | ≥ 0.97 | 0.9826 | 0.9965 | 0.9967 | ss_cold | extracted cells, logic co-simulated | locked |
 | cal time | ≤ 1.5 us | 0.7721 | 0.7722 | 0.7722 | ss_cold | extracted cells, logic co-simulated | locked |
 | power | ≤ 30 mW | 22.11 | 22.11 | 22.11 | tt | extracted cells, logic co-simulated | locked |
-| model agreement | ≤ 5 mV | 2.077 | 2.917 | 2.918 | ss_cold | model against extracted cells | locked |
+| model agreement | ≤ 5 mV | 0.6904 | 0.7951 | 0.845 | ff_hot | model against extracted cells | locked |
 | offset before cal | ≤ 80 mV | 0.4222 | 4.741 | 16.12 | tt sample 6 | model with th_cal, from extracted-cell runs | stretch |
 | hold snr | ≥ 58 dB | 59.6 | 59.73 | 59.96 | ff_hot temp=125 | extracted cells | stretch; not met at the outputs; 59.60 dB is the noise sampled at the hold nodes, without the output followers' noise on the 500 fF loads |
 | s11 | ≤ -10 dB | -17.42 | -17.14 | -14.66 | ff_hot | extracted cells | stretch |
@@ -162,6 +165,7 @@ project's own, or a stretch row that gates nothing.
 | logic setup | ≥ 0 ns | 0.5289 | 0.5289 | 0.5289 | tt | OpenROAD, sky130hd | locked |
 | logic hold | ≥ 0 ns | 0.0632 | 0.0632 | 0.0632 | tt | OpenROAD, sky130hd | locked |
 | cg saturation | ≥ 0 mV | 45.96 | 537.9 | 838.9 | ff_hot vdd=1.62 | extracted buffer and DAC | own |
+| model agreement supply | ≤ 5 mV | 0.359 | 1.478 | 1.478 | tt vdd=1.98 | model against extracted cells | own |
 | dac range | ≥ 72 mV | 74.3 | 79.34 | 81.3 | ss_cold | extracted DAC, schematic bias | own |
 | comp idle | ≤ 10 uW | 0.01294 | 0.019 | 2.861 | ff_hot | schematic | own |
 | held memory | ≤ 4 mV | 0.6868 | 0.6868 | 2.532 | ss_cold | extracted cells, logic co-simulated | own |
@@ -314,10 +318,10 @@ state. The `model` bench takes every parameter from block simulations at the cor
 the model's four mean held levels with a transistor run of the same pattern at the reset trim. The
 performance table gives the difference at the four corners (`model agreement`) and at 1.62 and
 1.98 V at each of them (`model agreement supply`). The pedestal grows with the level: the
-fitted p1 is 0.016 at tt and 0.0073 to 0.022 over the corners at
-both supplies, largest at ss, 1.98 V, -40 C (sign-off run). The fitted memory (the share of the
-last symbol's step left in the held value) is 0.0024 at tt, -0.0033 at ss_cold, 0.0004 at ss_hot
-and 0.0049 at ff_hot: the cross devices cancel the followers' drag within the track settling.
+fitted p1 is 0.016 at tt and 0.0073 to 0.022 over the corners at both supplies, largest at ss,
+1.98 V, -40 C (CI run of 40e5850). The fitted memory (the share of the last symbol's step left in
+the held value) is 0.0024 at tt, -0.0033 at ss_cold, 0.0004 at ss_hot and 0.0049 at ff_hot: the
+cross devices cancel the followers' drag within the track settling.
 
 ## Calibration logic timing
 

@@ -400,4 +400,4 @@ Figures are from schematic runs of the named bench, unless an entry names the ex
   to 4.5 ns of hold, with another 32-symbol pattern, had missed by 6.7 mV there; that reading was
   not rerun here. Fix: the pedestal is a line in the tracked value, fitted through the openings at
   zero and at the top level of either sign, and own row `model_agreement_supply` runs the bench at
-  both ends of the supply: 0.36 to 1.48 mV.
+  both ends of the supply: 0.36 to 1.48 mV (CI run of 40e5850).

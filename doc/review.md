@@ -47,7 +47,7 @@ cancellation. Other runs are `make runs`, `make crossings`, `make mismatch`
 | F2 | partly fixed; th_comp and th_bias open, listed (`drawn_signal_path`) | th_inbuf, th_dac and th_clkdrv are drawn (`layout/th_inbuf.tcl`, `th_dac.tcl`, `th_clkdrv.tcl`), each with its own configuration of kind analog: DRC zero, LVS match and one own row (`inbuf_gain` 0.971 to 1.072, `dac_carry` at most 0.358 LSB over 16 samples, `clkdrv_lag` 13.4 to 30.5 ps), all SIGNOFF PASS in the CI run of 8d8c46e. Every pam4_th bench runs on the merged extractions of the four drawn cells in that run. Drawing them found the DAC's held-value memory (8.1 mV at ff_hot, now 1.2 mV) and the clock driver's gate resistance (`doc/failures.md`). th_comp and th_bias are still schematics. |
 | F4 | spread fixed; carry shift open, listed | Units of W 4, L 3.2 um (12.8 times the old area) with a local diode that runs them at gm/I near 6, each bit's units point-symmetric about the array's centre with a ring of dummies (`layout/th_dac.tcl`). Own row `dac_carry`, 16 samples at tt on the extracted DAC: at most 0.358 LSB (CI run of 8d8c46e; 9 of 16 beyond 0.5 LSB with the old units). `make mismatch` on 8d8c46e: carry step sigma 0.15 to 0.19 LSB (0.34 to 0.65 before), but a shift common to the samples of -0.23 to -0.36 LSB leaves 16 of 120 beyond 0.5 LSB (the row "Mismatch (drawn path)"; `dac_dnl_mismatch`). |
 | G5 | fixed | pam4_th simulates the extractions with parallel fingers merged (`layout/merge_fingers.py`, signoff's `extracted` key), each cell's own configuration Magic's own: th_core 269 devices and capacitors merged into 76, th_inbuf 495 into 224, th_dac 815 into 359, th_clkdrv 122 into 49. CPU time of each bench in the CI run of 8d8c46e: in the README. |
-| F3 | fixed | The model's pedestal is p0 + p1 t, both fitted from the step deck's openings at zero and either top level. Own row `model_agreement_supply`, 1.62 and 1.98 V at each corner: at most 1.48 mV (tt, 1.98 V). |
+| F3 | fixed | The model's pedestal is p0 + p1 t, fitted through the openings at zero and either top level. Own row `model_agreement_supply`, 1.62 and 1.98 V at each corner: at most 1.48 mV (tt, 1.98 V, CI run of 40e5850). |
 | J1 | open, listed (`rc_bandwidth`) | Design runs of `ac` at ss, 1.62 V, 125 C on scratch copies of pam4_th.toml, the other cells merged with capacitance: on 8d8c46e, all four drawn cells with capacitance only 1.3697 GHz and th_core and th_inbuf with resistance 1.2735 GHz (-7.0 %); on bc46ca7 (the DAC before its switch change, 1.3704 GHz with capacitance only), th_core alone with resistance 1.3109 (-4.3 %) and th_inbuf alone 1.3206 (-3.6 %). The core's three recorded attempts brought its share from 10.3 % to 4.1 % (`doc/failures.md`). Of the buffer's, about 3 % is the contact resistance that Magic puts at R_L's ends, which the kit's res_high_po model already holds in its head resistance (shorting it gives 0.45 %). The DAC's resistance raised the bandwidth slightly (1.4460 against 1.4397 GHz, its own design run) and its 22,892 resistors made the run too slow to repeat with the others. The clock driver with resistance keeps `clkdrv_lag` at 16.1 to 37.6 ps. |
 | J5 | fixed | The estimates are one subcircuit, th_routes (`spice/th_routes.spice`), in pam4_th and in every deck that wires the path by hand (ac, droop, noise, clkdrv, clkdrv_lag, inbuf_gain, pd_cells, wake_cm and the model's dc and step decks). `ac` at ss, 1.62 V, 125 C, extracted core: 1.415 GHz without them (the G3 run), 1.410 GHz with them (the capacitance-only run of J1's first attempt). |
 | H1, H2, H3, J2, J3, J4 | open, not built yet | They come with the model's next revision and known-answer tests of the in-deck measurements (H1 to H3, J3) and with the macro (J2, J4). The power-down bench already uses Gear after the trapezoidal rule stopped at ff, 125 C (`doc/failures.md`); H1 itself was not rerun. |
