@@ -393,8 +393,8 @@ Figures are from schematic runs of the named bench, unless an entry names the ex
   all 256 codes took 336 s at ss_cold. Fix: a 1e12 ohm shunt option and tighter tolerances in the
   DC deck, and nine trim points that each flip one bit instead of the full sweep.
 - **Model levels compressed at the supply's ends.** The model's pedestal was one constant, the
-  mean of the step deck's three openings, while the transistors' grows with the tracked level as
-  the switch's channel charge does, fastest at ss, 1.98 V, -40 C. The `model` bench there, outside
+  mean of the step deck's three openings, while the transistors' grows with the tracked level,
+  fastest at ss, 1.98 V, -40 C (the cause within the switch was not traced). The `model` bench there, outside
   the locked corners, gave 4.27 mV with every model level nearer zero than the transistors' (design
   run of 77081a5 at 1.62 and 1.98 V at each corner: 1.43 to 4.27 mV). A reading averaged over 2.5
   to 4.5 ns of hold, with another 32-symbol pattern, had missed by 6.7 mV there; that reading was
